@@ -1,0 +1,157 @@
+Pitskim datasheet
+=================
+
+Pitskim reads one column of an uncooled microbolometer array on SKY130 at 1.8 V and trims each
+pixel's offset on chip. A CTIA integrates the difference between the pixel current and the
+blind pixel's for 20 us on 16 pF, a transmission-gate sample-and-hold keeps the result, and an
+8-bit skimming DAC adds a trim current at the CTIA's virtual ground. While the shutter is
+closed, the comparator checks the held output against vref after each window, and the search
+logic sets one DAC bit per window, MSB first.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+     - one supply for analog and logic
+   * - vcm
+     - input
+     - 0.5 V
+     - virtual-ground reference, gate load only
+   * - vref
+     - input
+     - 0.95 V
+     - comparison level, gate load only
+   * - iref
+     - input
+     - 1.5 uA into the column
+     - DAC reference, equal to the MSB
+   * - pix
+     - analog
+     - 0.5 V
+     - pixel line, bolometer to vss
+   * - blind
+     - analog
+     - 0.5 V
+     - blind pixel line, which is the virtual ground itself
+   * - held
+     - output
+     - 0 to vdd
+     - held output, linear from 0.5 to 1.4 V
+   * - clk
+     - input
+     - 1 MHz
+     - clock, 5 ns edges
+   * - rst_n
+     - input
+     - logic
+     - asynchronous reset of the search logic
+   * - integ
+     - input
+     - logic
+     - integration window, 20 us high and 4 us low
+   * - cal
+     - input
+     - logic
+     - searches while high (shutter closed)
+   * - test
+     - input
+     - logic
+     - production test mode
+   * - test_code[7:0]
+     - input
+     - logic
+     - tester's DAC code
+   * - code[7:0]
+     - output
+     - logic
+     - DAC code in use
+   * - done
+     - output
+     - logic
+     - a search has finished and its code is in use
+   * - stalled
+     - output
+     - logic
+     - a search was abandoned because integration windows stopped
+
+Apply integ edges between clk rises, at least 0.5 us from either rise.
+
+Operation
+---------
+
+The net current that leaves vg is integrated on Cint, so the held output is
+
+   Vheld = vcm + (vg/(R + Ron) + code x LSB - (1.0 V - vg)/100 kOhm - 1.5 uA) x Tint/Cint
+
+where R is the bolometer, Ron the pixel switch and LSB = iref/128 = 11.72 nA. One LSB moves the
+held output by about 14 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Action
+   * - integ rises
+     - the reset switch opens and the S/H tracks
+   * - integ falls
+     - the S/H opens at once and held is frozen
+   * - next clk rise
+     - the reset switch closes and the comparator strobes
+   * - following clk rise
+     - the logic clears the trial bit if held is above vref, and sets the next bit
+
+.. figure:: calibration_tt.png
+
+   The search for 80, 100 and 120 kOhm pixels at the typical corner (schematic, from
+   ``signoff sim signoff/pitskim.toml column --corner tt``). Windows before the search
+   integrate with the reset code 128 and may rail.
+
+The code therefore changes only while the reset switch is closed, 2.5 us before the next
+window. A search starts at the first decision slot after cal is seen high, which includes the
+case where rst_n is released with cal already high. After eight decisions done rises and the
+trim code is in use, so a calibration takes nine windows (216 us) from its start. The search
+keeps the largest code whose held output is still below vref, so the calibrated result lies
+up to one LSB under vref.
+
+A search is abandoned, and the previous trim code returns, when cal falls before done, when
+test mode is entered, or when no window ends for 64 clock cycles. The last case also sets
+stalled until the next search starts. A search cut off by test mode starts again after test
+falls if cal is still high. An open pixel ends at code 255 and a shorted one at code 0, both
+with done high. The DAC's gate line charges from iref with a 6 us time constant, so allow
+60 us after power-up before the first decision window.
+
+Production test mode
+--------------------
+
+With test high (taken while the reset is closed) the pixel switch opens, an on-chip 100 kOhm
+res_high_po connects vg to vss, the fixed 1.5 uA source turns off, and the code follows
+test_code. Its 5 uA cancels the blind pixel's, so the held output rises with code x LSB alone.
+Use a 3 us integ window in test mode, so that code 255 stays inside the linear swing. The
+held output is then about 0.5 V + code x 2.1 mV at the typical corner, and the DAC's linearity,
+including the 127 to 128 carry, can be read without optics. The first window after test falls
+is not used for a decision.
+
+Electrical characteristics
+--------------------------
+
+All figures below come from ``signoff run signoff/pitskim.toml`` of 2026-12-19 on the
+schematic, because no block is drawn yet. tt is 1.8 V and 27 C, slow is ss, 1.71 V and
+-40 C, and fast is ff, 1.89 V and 85 C. The noise is an estimate from ``.noise`` weighted by
+the 20 us window, because ngspice has no periodic noise analysis.
+
+.. include:: characteristics.rst
+
+.. figure:: dac_dnl_tt.png
+
+   DNL of the skimming DAC over 30 mismatch samples at the typical corner (schematic, from
+   ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30``). The largest step error
+   sits at the 127 to 128 carry.

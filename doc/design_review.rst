@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. A second review of the plan later added T1. Each row gives the failing case, its
+severity, the fix now in the design (or why there is none), and the test or run that covers
+it. Figures come from schematic runs of the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise and stability benches held the CTIA's operating point with a 1 TOhm path
+       across Cint. The 0.36 uA that the window's net current needs would take 360 kV, so the
+       op-amp rails and .noise linearises a saturated amplifier.
+     - high
+     - A noiseless DC servo across Cint, an inductor of 1e15 H in series with a DC source
+       that sets out - vg. Each bench checks vg and out at its operating point.
+     - noise bench (noise_window.py fails unless vg is within 1 mV of vcm and out is where
+       the servo set it) and stability bench (pm_deg printed only with every operating point
+       within 1 mV)
+   * - R2
+     - The op-amp's input noise reaches the held output through Rin = 50 kOhm with a gain of
+       25 and was not budgeted. A 10/1 um pair gives 61.4 dB at the fast corner. The
+       continuous .noise also under-reads it below the loop's corner, where a reset
+       integrator still integrates.
+     - high
+     - Input pair of 120/6 um lvt devices. Below the loop's corner every source is referred
+       to vg as a current and weighted by (Tint/Cint)^2.
+     - noise bench (dynamic_range, 64.3 dB at fast), tests of noise_window.py (two 100 kOhm
+       resistors give 113.7 uV)
+   * - R3
+     - A model with a pixel current of 0.5 V / R misses the pixel switch, the op-amp's
+       tracking error and its offset, by up to 90 mV held.
+     - high
+     - The model takes bit currents, vg's offset, the pixel path's resistance and the
+       effective Cint from block runs at the same corner.
+     - model bench, not built yet (listed in signoff/pending)
+   * - R4
+     - A rising cal loaded the MSB at once, so a window could integrate two codes. A restart
+       mid-trial and a release of rst_n with cal high could end at a wrong code or never
+       start.
+     - high
+     - The code changes only while the reset is closed. A search starts at the first
+       decision slot after cal is seen high, also after rst_n is released. cal falling
+       abandons the search and restores the trim code. The first window after test mode is
+       not used.
+     - column bench (normal sequence at every corner); the logic bench with the cases cal
+       mid-window, restart, rst_n with cal high and test exit is not built yet (listed in
+       signoff/pending)
+   * - R5
+     - With the on-chip 100 kOhm in test mode, the net current is (code - 128) LSB, so codes
+       under 128 drive the output below its reset level and cannot be read.
+     - medium
+     - Test mode switches off the fixed 1.5 uA source, so the net current is about code x LSB.
+     - dac bench (ifix_off_na), test_mode bench (codes 0, 127, 128 and 255 at every corner)
+   * - R6
+     - At the slow corner a regular pfet_01v8 pair at 0.5 V leaves its tail 0.03 to 0.09 V,
+       in triode.
+     - high
+     - pfet_01v8_lvt pair and tail.
+     - stability bench (headroom_v, 0.38 V at slow), column bench at slow
+   * - R7
+     - At the slow corner a regular transmission gate at 0.95 V has both devices off, about
+       1.6 MOhm, and a lag that scales with the signal.
+     - medium
+     - Gate of nfet_01v8_lvt and pfet_01v8_lvt devices.
+     - sample_hold bench (sample_hold_ron, 10.3 kOhm at slow; sample_hold_pedestal)
+   * - R8
+     - A single 20 um unit at 11.7 nA runs at gm/I of 23 /V and mismatches 1.6 %, so the
+       30-sample DNL run fails about one time in ten.
+     - medium
+     - Unit of six 0.42/19 um nfet_01v8 in series, gm/I 9 to 11 /V, 0.65 % sigma. Bit k is
+       one stack with m = mult = 2^k, checked against separate instances.
+     - dac bench (dac_dnl and dac_monotonic over 30 samples, unit_lsb)
+   * - R9
+     - The DAC's noise was budgeted at 120 uV, but its sink alone gives about 195 uV at code
+       227, and more with the iref diode's noise mirrored.
+     - medium
+     - Budget 250 uV. The series filter that the plan named adds its own 4kTR below its
+       corner and raised the noise to 350-410 uV, so the 90 pF gate line filters itself and
+       the cells run at low gm/I.
+     - noise bench (DAC at each pixel's ideal code)
+   * - R10
+     - The DAC's gate line charges from iref for tens of microseconds, so a search started
+       soon after power-up decides its MSB with too little current.
+     - low
+     - The column bench waits 60 us after the supply ramp. The line's time constant is 6 us,
+       and the current at code 128 is within 0.04 LSB of its final value by 60 us.
+     - column bench (first decision window 74 us after the ramp)
+   * - T1
+     - In test mode with a 20 us window the held output is 0.5 V + code x 14.6 mV, so codes
+       above 61 sit at the rail, and the 64 and 128 bits and the 127 to 128 carry cannot be
+       read.
+     - medium
+     - Test mode uses a 3 us window. Code 255 then holds at 1.03 V (typical) to 1.21 V
+       (fast).
+     - test_mode bench (test_mode_top, test_mode_carry and test_mode_readback at every
+       corner)

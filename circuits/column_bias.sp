@@ -32,4 +32,9 @@ xnc5 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 p
 xnc6 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc7 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Wire load estimates: the three bias lines run along the column
+cwire_ibias ibias vss 20f
+cwire_ictia ictia vss 20f
+cwire_icmp icmp vss 20f
+
 .ends column_bias

@@ -137,8 +137,10 @@ res_high_po connects vg to vss, the fixed 1.5 uA source turns off, and the code 
 test_code. Its 5 uA cancels the blind pixel's, so the held output rises with code x LSB alone.
 Use a 3 us integ window in test mode, so that code 255 stays inside the linear swing. The
 held output is then about 0.5 V + code x 2.1 mV at the typical corner, and the DAC's linearity,
-including the 127 to 128 carry, can be read without optics. The first window after test falls
-is not used for a decision.
+including the 127 to 128 carry, can be read without optics. The on-chip resistor follows its
+corner, so code 0 holds at 0.43 V at the slow corner and 0.61 V at the fast one (test_mode
+bench). Trim the blind pixel's supply to place code 0 near 0.5 V. The first window after test
+falls is not used for a decision.
 
 Electrical characteristics
 --------------------------

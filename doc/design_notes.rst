@@ -35,6 +35,11 @@ DAC sink headroom
    corner. lvt devices leave it 0.93 V. A x4 NMOS branch then went over the 5 uA budget, so a
    0.19 uA branch is mirrored x8 to sink the CTIA's bias.
 
+Bias current into column_bias
+   In the column the DAC's bias sink draws 1.558 uA from column_bias at the typical corner,
+   3.9 % above iref, because column_bias's lvt diode sits at another drain voltage than the
+   dac bench's. column_bias was sized with that current, and the CTIA draws 31.5 uA with it.
+
 Skimming DAC
 ------------
 

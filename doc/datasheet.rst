@@ -126,8 +126,9 @@ A search is abandoned, and the previous trim code returns, when cal falls before
 test mode is entered, or when no window ends for 64 clock cycles. The last case also sets
 stalled until the next search starts. A search cut off by test mode starts again after test
 falls if cal is still high. An open pixel ends at code 255 and a shorted one at code 0, both
-with done high. The DAC's gate line charges from iref with a 6 us time constant, so allow
-60 us after power-up before the first decision window.
+with done high. The DAC's gate line charges from iref with a time constant of about 6 us (a scratch
+transient of skim_dac on the schematic; no bench holds this figure), so allow 60 us after
+power-up before the first decision window.
 
 Production test mode
 --------------------
@@ -136,7 +137,8 @@ With test high (taken while the reset is closed) the pixel switch opens, an on-c
 res_high_po connects vg to vss, the fixed 1.5 uA source turns off, and the code follows
 test_code. Its 5 uA cancels the blind pixel's, so the held output rises with code x LSB alone.
 Use a 3 us integ window in test mode, so that code 255 stays inside the linear swing. The
-held output is then about 0.5 V + code x 2.1 mV at the typical corner, and the DAC's linearity,
+held output is then about 0.5 V + code x 2.1 mV at the typical corner (test_mode bench,
+schematic), and the DAC's linearity,
 including the 127 to 128 carry, can be read without optics. The on-chip resistor follows its
 corner, so code 0 holds at 0.43 V at the slow corner and 0.61 V at the fast one (test_mode
 bench). Trim the blind pixel's supply to place code 0 near 0.5 V. The first window after test

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing a block, with its cause and the fix now in the
-design. Figures come from schematic simulations of the bench named.
+design. Every figure comes from a schematic simulation. Where a bench is named, it is that
+bench of signoff/pitskim.toml; figures without one come from scratch runs of the block outside
+the repository, which no bench repeats.
 
 CTIA
 ----
@@ -121,6 +123,18 @@ Noise bench saved nothing for .noise
    A save list of four nodes left .noise with no data. The bench saves everything (its runs
    are small), and it takes each spectrum with setplot previous, because the numbering of
    plots differs between runs.
+
+Test-mode read-back taken after the next code
+   The first test_mode run counted 7 misread codes at the tester pins. The bench read them at
+   77 us, but the tester's next code had already been taken at the 76.5 us clock rise. The
+   code pins are now read at 75.8 us and the like, after each window and before the next code,
+   and no code is misread at any corner.
+
+Noise bench lost the supply between pixels
+   ``{vdd}`` is not expanded inside ``.control``, and a vector taken from the first operating
+   point vanished once the current plot moved on, so the DAC codes of the second and third
+   pixels were never applied. The supply is now kept in a variable, set once from the first
+   operating point.
 
 Stability figure printed on a failed measurement
    A failed measurement once let pm_deg print a passing 360 degrees. The stability bench now

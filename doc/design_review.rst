@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. A second review of the plan later added T1. Each row gives the failing case, its
 severity, the fix now in the design (or why there is none), and the test or run that covers
-it. Figures come from schematic runs of the benches named.
+it. Figures in the fix column come from schematic runs. Those marked (scratch) come from runs
+of the block outside the repository, which no bench repeats; the others come from the bench
+in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -76,23 +78,24 @@ it. Figures come from schematic runs of the benches named.
      - A single 20 um unit at 11.7 nA runs at gm/I of 23 /V and mismatches 1.6 %, so the
        30-sample DNL run fails about one time in ten.
      - medium
-     - Unit of six 0.42/19 um nfet_01v8 in series, gm/I 9 to 11 /V, 0.65 % sigma. Bit k is
-       one stack with m = mult = 2^k, checked against separate instances.
+     - Unit of six 0.42/19 um nfet_01v8 in series, gm/I 9 to 11 /V (scratch), a unit sigma
+       of 0.0069 LSB over 30 samples. Bit k is one stack with m = mult = 2^k, checked against
+       separate instances (scratch).
      - dac bench (dac_dnl and dac_monotonic over 30 samples, unit_lsb)
    * - R9
      - The DAC's noise was budgeted at 120 uV, but its sink alone gives about 195 uV at code
        227, and more with the iref diode's noise mirrored.
      - medium
      - Budget 250 uV. The series filter that the plan named adds its own 4kTR below its
-       corner and raised the noise to 350-410 uV, so the 90 pF gate line filters itself and
+       corner and raised the noise to 350-410 uV (scratch), so the 90 pF gate line filters itself and
        the cells run at low gm/I.
      - noise bench (DAC at each pixel's ideal code)
    * - R10
      - The DAC's gate line charges from iref for tens of microseconds, so a search started
        soon after power-up decides its MSB with too little current.
      - low
-     - The column bench waits 60 us after the supply ramp. The line's time constant is 6 us,
-       and the current at code 128 is within 0.04 LSB of its final value by 60 us.
+     - The column bench waits 60 us after the supply ramp. The line's time constant is about 6 us,
+       and the current at code 128 is within 0.04 LSB of its final value by 60 us (scratch).
      - column bench (first decision window 74 us after the ramp)
    * - T1
      - In test mode with a 20 us window the held output is 0.5 V + code x 14.6 mV, so codes

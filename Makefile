@@ -1,12 +1,14 @@
 # Pitskim column readout
 
 PYTHON ?= python3
+# The layout needs the klayout module, which the kit's Python has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/pitskim.toml
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all rtl column test unit signoff characteristics plots clean
+.PHONY: all rtl column crossed layout layout-plots test unit signoff characteristics plots clean
 
 all: rtl
 
@@ -17,13 +19,25 @@ build/rtl/sar_logic.vvp: $(RTL)
 	iverilog -g2012 -Wall -s sar_logic_cosim -o $@ $(RTL)
 
 # Runs the whole column at typical and prints the calibrated result.
-column: rtl
+column: rtl layout
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0
+
+# Run every bench once at the four crossed corners, outside sign-off. BENCHES and CROSSINGS
+# narrow it, for example make crossed BENCHES="inl noise" CROSSINGS=fast_cold
+crossed: rtl layout
+	$(PYTHON) benches/crossed.py $(BENCHES) $(addprefix --corner ,$(CROSSINGS))
+
+# Draws ctia_core and sample_hold into build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/gds
+
+layout-plots: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds doc
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -37,7 +51,7 @@ characteristics:
 	$(PYTHON) doc/characteristics.py
 
 # Datasheet plots; they need matplotlib
-plots: rtl
+plots: rtl layout
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --samples 30
 	$(PYTHON) doc/plots.py

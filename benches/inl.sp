@@ -1,5 +1,6 @@
 CTIA integral nonlinearity
 
+.include $ROOT/circuits/ctia_core.sp
 .include $ROOT/circuits/ctia.sp
 .include $ROOT/circuits/column_bias.sp
 .include $ROOT/circuits/skim_dac.sp
@@ -20,7 +21,9 @@ rcm vcm_s vcm 1k
 vref_src vref_s 0 0.95
 rref vref_s vref 1k
 iiref vdd iref 1.5u
-riref vdd iref 20meg
+* Return the source's 20 MOhm to the diode's own voltage, so the DAC sees 1.5 uA exactly
+eiref iref_ret 0 iref 0 1
+riref iref iref_ret 20meg
 
 * Open the reset at 2 us through the kit buffer, and let the S/H track throughout
 vrst_in rst_in 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)

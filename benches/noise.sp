@@ -1,5 +1,7 @@
 Pitskim CTIA noise in integration
 
+.include $ROOT/circuits/ctia.sp
+
 * supply and bias sources with their output impedance
 vvdd vdd 0 {vdd}
 vcm_src vcm_s 0 0.5
@@ -7,7 +9,9 @@ rcm vcm_s vcm 1k
 vref_src vref_s 0 0.95
 rref vref_s vref 1k
 iiref vdd iref 1.5u
-riref vdd iref 20meg
+* Return the source's 20 MOhm to the diode's own voltage, so the DAC sees 1.5 uA exactly
+eiref iref_ret 0 iref 0 1
+riref iref iref_ret 20meg
 
 * pixel on its 2 pF line, blind pixel from 1.0 V
 rpix pix 0 100k
@@ -72,6 +76,8 @@ iin 0 vg dc 0 ac 1
 
 .control
 set appendwrite
+* Write every device's contribution in ASCII, for the budget by block
+set filetype=ascii
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -86,10 +92,11 @@ let op_vg = v(vg)
 let op_out = v(out)
 let op_vcm = v(vcm)
 wrdata noise_op.txt op_vg op_out op_vcm
-noise v(out) iin dec 20 0.1 1e9
+noise v(out) iin dec 20 0.1 1e9 1
 * the spectrum is the plot before the integrated totals
 setplot previous
 wrdata noise_80k.txt onoise_spectrum inoise_spectrum
+write noise_80k.raw
 
 * 100 kOhm pixel at code 159
 alter rpix 100k
@@ -106,10 +113,11 @@ let op_vg = v(vg)
 let op_out = v(out)
 let op_vcm = v(vcm)
 wrdata noise_op.txt op_vg op_out op_vcm
-noise v(out) iin dec 20 0.1 1e9
+noise v(out) iin dec 20 0.1 1e9 1
 * the spectrum is the plot before the integrated totals
 setplot previous
 wrdata noise_100k.txt onoise_spectrum inoise_spectrum
+write noise_100k.raw
 
 * 120 kOhm pixel at code 230
 alter rpix 120k
@@ -126,9 +134,10 @@ let op_vg = v(vg)
 let op_out = v(out)
 let op_vcm = v(vcm)
 wrdata noise_op.txt op_vg op_out op_vcm
-noise v(out) iin dec 20 0.1 1e9
+noise v(out) iin dec 20 0.1 1e9 1
 * the spectrum is the plot before the integrated totals
 setplot previous
 wrdata noise_120k.txt onoise_spectrum inoise_spectrum
+write noise_120k.raw
 .endc
 .end

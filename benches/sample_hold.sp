@@ -9,11 +9,11 @@ vref vref 0 0.95
 ibias vdd ibias 1.5u
 
 * CTIA output through 5 kOhm, moved to vafter 100 ns after the hold
-vsrc src 0 pwl(0 {vin} 1.1u {vin} 1.105u {vafter})
+vsrc src 0 pwl(0 {vin} 120n {vin} 125n {vafter})
 rsrc src in 5k
 
-* Sample clock through the kit buffer, hold at 1 us
-vsmpa smpa 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+* Sample clock through the kit buffer, hold at 20 ns
+vsmpa smpa 0 pwl(0 {vdd} 20n {vdd} 25n 0)
 xsmpbuf smpa vss vss vdd vdd smp sky130_fd_sc_hd__buf_2
 
 * Device under test
@@ -51,13 +51,14 @@ let const.ron_max_kohm = vecmax(ron) / 1e3
 alterparam iprobe = 0
 reset
 
-* Measure the pedestal at each input, 200 ns after the hold
+* Measure the pedestal at each input, 50 ns after the hold. The step is capped at 10 ps
+* because the default 1 ns step misses most of the injected charge.
 foreach level 0.5 0.6 0.7 0.8 0.9 0.95 1.0 1.1 1.2 1.3 1.4
   alterparam vin = $level
   alterparam vafter = $level
   reset
-  tran 1n 1.2u
-  meas tran held_after find v(held) at=1.2u
+  tran 1n 70n 0 10p
+  meas tran held_after find v(held) at=70n
   let pedestal = (held_after - $level) * 1e3
   echo "input $level V pedestal $&pedestal mV"
   if abs(pedestal) > const.pedestal_max_mv
@@ -65,7 +66,8 @@ foreach level 0.5 0.6 0.7 0.8 0.9 0.95 1.0 1.1 1.2 1.3 1.4
   end
 end
 
-* Measure droop over 2 us with the source swung across the linear range
+* Measure droop over 2 us with the source swung across the linear range. Droop is taken
+* from 100 ns after the hold, so a coarser step than the pedestal's is enough.
 foreach case 1 2
   if $case = 1
     alterparam vin = 1.4
@@ -75,9 +77,9 @@ foreach case 1 2
     alterparam vafter = 1.4
   end
   reset
-  tran 2n 3.1u
-  meas tran held_start find v(held) at=1.1u
-  meas tran held_end find v(held) at=3.1u
+  tran 2n 2.12u 0 100p
+  meas tran held_start find v(held) at=120n
+  meas tran held_end find v(held) at=2.12u
   let droop = (held_end - held_start) * 1e3
   echo "droop case $case $&droop mV"
   if abs(droop) > const.droop_mv

@@ -1,5 +1,6 @@
 Pitskim column in production test mode
 
+.include $ROOT/circuits/ctia.sp
 .include $ROOT/circuits/column.sp
 .model sar_logic_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"])
 
@@ -10,7 +11,9 @@ rcm vcm_s vcm 1k
 vref_src vref_s 0 0.95
 rref vref_s vref 1k
 iiref vdd iref pwl(0 0 10u 1.5u)
-riref vdd iref 20meg
+* Return the source's 20 MOhm to the diode's own voltage, so the DAC sees 1.5 uA exactly
+eiref iref_ret 0 iref 0 1
+riref iref iref_ret 20meg
 
 * The pixel stays on its line but is switched out; the on-chip resistor takes its place.
 rbolo pix 0 100k

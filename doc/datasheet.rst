@@ -92,8 +92,10 @@ The net current that leaves vg is integrated on Cint, so the held output is
 
    Vheld = vcm + (vg/(R + Ron) + code x LSB - (1.0 V - vg)/100 kOhm - 1.5 uA) x Tint/Cint
 
-where R is the bolometer, Ron the pixel switch and LSB = iref/128 = 11.72 nA. One LSB moves the
-held output by about 14 mV.
+where R is the bolometer, Ron the pixel switch and LSB is close to iref/128 = 11.72 nA. With
+1.5 uA into iref the dac bench measures an end-point LSB of 11.607 nA at tt, 11.581 nA at slow
+and 11.653 nA at fast (schematic, ``signoff sim signoff/pitskim.toml dac --samples 0``). One
+LSB moves the held output by about 14 mV.
 
 .. list-table::
    :header-rows: 1

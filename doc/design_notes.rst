@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while designing a block, with its cause and the fix now in the
-design. Every figure comes from a schematic simulation. Where a bench is named, it is that
-bench of signoff/pitskim.toml; figures without one come from scratch runs of the block outside
-the repository, which no bench repeats.
+design. Figures before the drawn core come from schematic simulations. Since ctia_core and
+sample_hold were drawn, every bench that holds them simulates their extracted netlists, and
+figures from those benches are extracted ones. Where a bench is named, it is that bench of
+signoff/pitskim.toml; figures without one come from scratch runs of the block outside the
+repository, which no bench repeats.
 
 CTIA
 ----
@@ -28,6 +30,49 @@ vg drift after a railed output
 Supply current over budget
    A x14 second stage drew 34.7 uA against 33 uA. It is now x12, and the CTIA draws 30.7 to
    32.0 uA across the corners.
+
+Noise of the first-stage load
+   The first stage's NMOS mirror load (12/6 um) was 65 % of the window-weighted noise power
+   at the fast corner, and the dynamic range was 64.3 dB there (noise bench). The load is now
+   lvt devices with 10 kOhm of res_high_po in each source, and the dynamic range is 68.6, 70.2
+   and 67.0 dB at tt, slow and fast on the extracted core (noise bench). The entries below are
+   the failed steps on the way, from scratch runs of the schematic.
+
+Long load devices lost the phase margin
+   lvt loads of 8/16 or 4/16 um brought the fast corner to 65.2 to 66.1 dB, but the phase
+   margin fell to 28 to 49 degrees, because the mirror pole and the weaker second stage came
+   too close to the unity-gain frequency. Source degeneration at L = 6 lowers the load's gm
+   instead.
+
+Regular-threshold long load out of headroom
+   A 4/16 um nfet_01v8 load put n1 at 0.93 V and left the pair 0.12 V at the fast corner. The
+   gain fell to 44 dB and vg was 2.1 mV off. lvt devices keep n1 under 0.7 V.
+
+Degenerated load with the old compensation
+   With 3.5 pF and 12 kOhm the phase margin was 35 to 40 degrees, because the degenerated
+   copies of the load give the second stage about three times less gm. Rz is now 18 kOhm.
+
+Larger Cc slowed vg's recovery
+   Wider loads and 4 to 5.4 pF of Cc restored the phase margin, but vg then sat 57 to 235 uV
+   further from its final value 1.5 us after the reset closed, because the kick of the shared
+   bias line moves n2 further through the lower gm. Cc stays at 3.5 pF, and the PMOS mirrors
+   are 3 um long, which takes gate area off the bias line.
+
+One short resistor is not four long ones
+   A single res_high_po of a quarter the length does not give a quarter the resistance,
+   because the heads do not scale. The second stage's degeneration is four copies of the
+   load's resistor.
+
+Peaking raised the noise
+   Some lower-noise loads raised the total, because a low phase margin peaks the closed-loop
+   response and the window weighting does not roll off at high frequency.
+
+Phase margin of the extracted core
+   The schematic gave 60.7 degrees in reset at the fast corner, and the extracted core gives
+   57.0 (stability bench). Removing the extracted capacitance at n1 or n2 in scratch copies
+   of the netlist gave back about 2 degrees each, so no single wire is to blame. The row's
+   margin is 2 degrees in the reset case at the fast corner, and the integration cases keep
+   64.6 degrees or more.
 
 Column bias
 -----------
@@ -79,15 +124,71 @@ Pedestal without dummies
    The first gate, without dummies, gave a pedestal of 1.57 mV at 1.4 V that changed sign
    across the range (sample_hold bench, tt). The channel charge of each device splits onto
    the hold capacitor by a share that depends on the input level. Half-size dummies on held,
-   clocked in antiphase, take the charge back. The pedestal is now 0.034 mV or less at every
-   corner.
+   clocked in antiphase, take the charge back. The schematic then gave 0.034 mV or less at
+   every corner, with the bench's former 1 ns step (see the drawn S/H below).
 
 Droop near the rail
    With held at 0.5 V and the source driven to 1.6 V, the lvt PMOS leaks 1.26 mV over 2 us at
    the fast corner (85 C), because its gate sits only 0.29 V above its source. A 0.5 um PMOS
    cut the leak but raised the pedestal to 0.15 mV, so the 0.35 um device stays. Within the
-   0.5 to 1.4 V swing the droop is 0.01 mV, and the CTIA output cannot swing that far inside
-   the 2 us from hold to strobe.
+   0.5 to 1.4 V swing the schematic's droop was 0.01 mV, and the CTIA output cannot swing that
+   far inside the 2 us from hold to strobe. The drawn cell's droop is set by coupling from in
+   (see the drawn S/H below).
+
+Drawn core
+----------
+
+These failures were met while drawing ctia_core and sample_hold with layout/core.py. The
+checks named are those of ``signoff run signoff/core.toml``.
+
+Cint spacing to unrelated metal3
+   Magic's capm.11 rule gave 1340 errors. The out plate and the dummy frame each reached
+   0.3 um past their capacitors, which left a neighbouring plate 1.3 um from a capacitor
+   against 1.34 um. Each plate now reaches 0.2 um past its capacitor.
+
+Diffusion far from a tap
+   The long transistor rows had taps only at their ends, and Magic reported 36 LU.3 and 6
+   LU.2 errors for diffusion more than 15 um from a tap. Every row now sits in a full tie ring.
+
+Top plates added to Cint
+   Magic counts met4 over a capacitor as capacitance to its bottom plate. A full met4 cover
+   on each unit, as the kit's own cells draw it, added 750 fF to Cint (4.7 %), and stripes
+   still added 485 fF through their edges. Each unit's top plate is now contacted by a single
+   1 um met4 bar across its middle, and out to vg extracts at 99 fF.
+
+Coupling onto held
+   In the first drawing held coupled 5.6 fF to smp, 6.4 fF to smpb and 3.4 fF to in, because
+   short rows sat at the bottom of a band as tall as the hold capacitor and their met1 risers
+   ran about 20 um side by side. Rows are now aligned to the top of their band, the buses
+   follow the track order, and held takes the lowest bus and the outer track beside vss.
+
+Reset line beside vg
+   vg coupled 12 fF to rst through adjacent buses. Reordering the tracks brought it to 0.6 fF.
+
+Pedestal of the extracted S/H
+   The first extracted sample_hold gave 2.41 mV at 1.4 V at the fast corner with the bench's
+   1 ns step, against 0.12 mV on its schematic. A three-times inverter brought that to 0.45 mV,
+   but the 1 ns step under-resolved the injected charge. With the step capped at 10 ps (5 ps
+   agrees within 0.01 mV) the same cell gave 2.98, 3.02 and 3.18 mV at tt, slow and fast.
+   Scratch runs on copies of the extracted netlist showed the main cause: smp falls 40 to
+   150 ps before the switches open and coupled 5.8 fF onto in, and about half of that charge
+   reached held. in now runs between the vss and vdd tracks (0.09 fF to smp), the switch and
+   dummy are placed first in each band so that the held bus ends short of the smp wires
+   (0.11 fF), and smpt and smpb couple equally to held (1.31 and 1.32 fF). The switches are
+   now the smallest whose half-size dummies can be drawn, and the NMOS switch's phase (smpt)
+   passes through an always-on gate that matches the inverter's delay within 12 to 30 ps at
+   tt. The pedestal is now 0.50 to 0.71 mV from -40 to 85 C at every corner
+   (sample_hold_pedestal and sample_hold_pedestal_temp rows).
+
+S/H droop from in
+   A version without the always-on gate gave the same pedestal, but its drawing put 1.38 fF
+   between in and held, and the droop from the 0.9 V input step rose to 0.91 to 1.16 mV. The
+   droop is mostly this coupling, so in to held must stay under about 0.5 fF. It is 0.32 fF,
+   and the droop is 0.27 mV or less (sample_hold bench).
+
+Clock ramp mistyped in the S/H bench
+   The S/H bench's clock ramp was once written as 5 ps instead of 5 ns. The kit buffer's
+   output edge changed and moved the pedestal by 0.3 mV. The ramp is 5 ns again.
 
 Comparator
 ----------
@@ -145,6 +246,81 @@ INL ramp short of 1.4 V at the slow corner
    At the slow corner the ramp had not reached 1.4 V when the run ended, so the fit missed
    the top of the swing. The inl bench now runs for 26 us with code 205, which centres the
    typical ramp at 17.0 us and gives 18.7 us at slow and 15.1 us at fast.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow devices with -40 C and the fast ones with 85 C, and move the
+passives with the transistors. ``make crossed`` runs every bench once, outside sign-off, at
+four crossings: slow_hot (ss, 1.71 V, 85 C), fast_cold (ff, 1.89 V, -40 C), slow_rc_low (ss,
+1.71 V, -40 C, res and cap low) and fast_rc_high (ff, 1.89 V, 85 C, res and cap high). It
+writes a scratch configuration under build/crossed and judges each figure by the rows of
+signoff/pitskim.toml, mismatch rows on the nominal draw. The last run, on 2026-12-20 from
+04:24 UTC with the final circuits and the extracted ctia_core and sample_hold, met every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_cold
+     - slow_rc_low
+     - fast_rc_high
+   * - Calibrated error, 80, 100, 120 kOhm (mV)
+     - -4.9 to -0.6
+     - -14.6 to -6.9
+     - -11.4 to -0.5
+     - -8.8 to -1.8
+   * - INL (%)
+     - 0.0265
+     - 0.0111
+     - 0.0172
+     - 0.0143
+   * - Dynamic range (dB)
+     - 68.6
+     - 68.6
+     - 68.6
+     - 68.7
+   * - Phase margin (deg)
+     - 70.7
+     - 58.1
+     - 58.8
+     - 70.6
+   * - S/H pedestal, -40 and 85 C (mV)
+     - 0.37
+     - 0.71
+     - 0.45
+     - 0.59
+   * - S/H droop (mV)
+     - 0.21
+     - 0.27
+     - 0.27
+     - 0.21
+   * - Comparator trip point (mV)
+     - 0.015
+     - 0.054
+     - 0.034
+     - 0.024
+   * - DAC largest DNL, nominal draw (LSB)
+     - 0.0069
+     - 0.0040
+     - 0.0044
+     - 0.0056
+   * - Test mode, 127 to 128 step (LSB)
+     - 1.24
+     - 1.58
+     - 1.44
+     - 1.21
+
+Earlier crossed runs, on the first-cut schematics and on the first drawing, met every row with
+the S/H bench's former 1 ns step. The same scratch work found the first drawn S/H at 2.63 mV
+at tt and -40 C, and at 2.9 to 4.2 mV everywhere once the step was capped at 5 ps, at the
+locked corners too. Its fix is the entry "Pedestal of the extracted S/H" above, and the case
+is kept as the row sample_hold_pedestal_temp (-40 and 85 C on every corner). The
+test-mode carry at fast_cold (1.58 LSB against 1.75) and the phase margin at fast_cold
+(58.1 degrees against 55) are the thinnest margins at a crossing. Four stability runs on the
+extracted core once ended without a figure, because the schematic had changed under a drawing
+that no longer matched it. Every later run matched its drawing.
 
 Search logic
 ------------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the
-plan. A second review of the plan later added T1. Each row gives the failing case, its
+plan. A second review of the plan later added T1, and a review of the first cut on transistors
+added D1 to D3. Each row gives the failing case, its
 severity, the fix now in the design (or why there is none), and the test or run that covers
 it. Figures in the fix column come from schematic runs. Those marked (scratch) come from runs
 of the block outside the repository, which no bench repeats; the others come from the bench
@@ -106,3 +107,30 @@ in the last column.
        (fast).
      - test_mode bench (test_mode_top, test_mode_carry and test_mode_readback at every
        corner)
+   * - D1
+     - The column and test-mode benches fed iref from 1.5 uA with 20 MOhm to vdd, which adds
+       about 45 nA. The DAC then ran about 3.8 % above iref/128, and the 80 kOhm pixel ended at
+       code 59 at typical.
+     - low
+     - Every bench returns the source's 20 MOhm to the diode's own voltage through a unity
+       follower, so iref is 1.5 uA exactly. The dac bench measures an end-point LSB of
+       11.607 nA at tt (11.581 nA at slow, 11.653 nA at fast), which the datasheet states.
+       The 80 kOhm pixel now ends at code 56 at typical.
+     - dac bench (lsb_na), column bench (codes 56, 163 and 234 at typical)
+   * - D2
+     - The dynamic range was 64.3 dB at the fast corner. The op-amp was 80 % of the noise
+       power, and the first stage's NMOS mirror load (12/6 um) alone was 65 %.
+     - medium
+     - The load is now lvt devices with 10 kOhm of res_high_po in each source, which halves
+       its gm against the pair's, and the second stage is four copies of the degenerated load.
+       The PMOS mirrors are 3 um long and Rz is 18 kOhm. The window-weighted budget by block
+       is in the datasheet.
+     - noise bench on the extracted core (dynamic_range and its budget figures), stability
+       bench (phase_margin)
+   * - D3
+     - No document gave the column's area, so a user could not fit it to a pitch.
+     - medium
+     - An area table by block and the column's height at a 17 um and a 50 um pitch, with the
+       datasheet's next revision. The drawn cells' areas are already reported by the core
+       sign-off.
+     - not covered yet

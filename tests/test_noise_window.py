@@ -10,38 +10,9 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import noise_window  # noqa: E402
 
+from noise_fixtures import CINT, KT300, integrator_spectrum, log_grid, write_op, write_raw, write_spectrum  # noqa: E402
+
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "noise_window.py")
-KT300 = 1.380649e-23 * 300.0
-CINT = 16e-12
-
-
-def log_grid(start, stop, per_decade):
-    count = int(round(math.log10(stop / start) * per_decade))
-    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
-
-
-def integrator_spectrum(current_density, corner=0.0, cint=CINT, per_decade=200):
-    """A lossy integrator fed by white current noise at vg."""
-    freq = log_grid(0.1, 1e9, per_decade)
-    onoise, inoise = [], []
-    for f in freq:
-        transfer = 1 / (2 * math.pi * cint * math.hypot(f, corner))
-        inoise.append(current_density)
-        onoise.append(current_density * transfer)
-    return freq, onoise, inoise
-
-
-def write_spectrum(path, freq, onoise, inoise):
-    with open(path, "w") as handle:
-        for f, o, i in zip(freq, onoise, inoise):
-            handle.write(f" {f:.9e} {o:.9e} {f:.9e} {i:.9e}\n")
-
-
-def write_op(path, rows):
-    """Rows of vg, out and vcm, each after a scale column, as wrdata writes an operating point."""
-    with open(path, "w") as handle:
-        for vg, out, vcm in rows:
-            handle.write(f" 1 {vg:.6e} 1 {out:.6e} 1 {vcm:.6e}\n")
 
 
 class WindowVariance(unittest.TestCase):
@@ -102,7 +73,10 @@ class Script(unittest.TestCase):
 
     def make_case(self, folder, densities):
         for name, density in zip(noise_window.PIXEL_FILES, densities):
-            write_spectrum(os.path.join(folder, name), *integrator_spectrum(density, corner=10.0))
+            freq, onoise, inoise = integrator_spectrum(density, corner=10.0)
+            write_spectrum(os.path.join(folder, name), freq, onoise, inoise)
+            write_raw(os.path.join(folder, name.replace(".txt", ".raw")), freq, onoise, inoise,
+                      {"onoise_rpix": onoise})
         write_op(os.path.join(folder, noise_window.OP_FILE),
                  [[0.5002, 0.9502, 0.5]] * len(noise_window.PIXEL_FILES))
 

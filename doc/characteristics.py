@@ -11,6 +11,10 @@ VALUES = (ROOT / "build/signoff/pitskim/spec/values.csv", ROOT / "build/signoff/
 OUTPUT = ROOT / "doc/characteristics.rst"
 CONFIGS = (ROOT / "signoff/pitskim.limits.toml", ROOT / "signoff/pitskim.toml", ROOT / "signoff/core.limits.toml")
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+
+# Benches that hold ctia_core or sample_hold simulate their extracted netlists, and the rest of
+# the column on its schematics, which signoff reports as a schematic run
+HOLDING_DRAWN = {"column", "inl", "noise", "stability", "sample_hold", "test_mode"}
 CORNERS = ("tt", "slow", "fast")
 
 ROWS = (
@@ -27,6 +31,7 @@ ROWS = (
     ("power", "Column power"),
     ("sample_hold_ron", "S/H on-resistance"),
     ("sample_hold_pedestal", "S/H pedestal"),
+    ("sample_hold_pedestal_temp", "S/H pedestal at -40 and 85 C"),
     ("sample_hold_droop", "S/H droop over 2 us"),
     ("comparator_trip", "Comparator trip point minus vref"),
     ("comparator_offset", "Comparator offset sigma"),
@@ -101,9 +106,11 @@ def main():
         if not netlists <= set(NETLISTS):
             print(f"characteristics: row {name} has an unknown netlist {sorted(netlists)}", file=sys.stderr)
             return 1
+        source = ", ".join(sorted(NETLISTS[each] for each in netlists))
+        if source == "schematic" and bounds[name]["figure"].split(".")[0] in HOLDING_DRAWN:
+            source = "extracted core, schematic rest"
         lines += [f"   * - {label}", f"     - {describe_limit(bounds[name])}",
-                  f"     - {bounds[name].get('unit', '')}",
-                  f"     - {', '.join(sorted(NETLISTS[each] for each in netlists))}"]
+                  f"     - {bounds[name].get('unit', '')}", f"     - {source}"]
         lines += [f"     - {cell}" for cell in cells]
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"characteristics: wrote {OUTPUT.relative_to(ROOT)} from {', '.join(map(str, values_paths))}")

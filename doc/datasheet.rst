@@ -113,8 +113,9 @@ LSB moves the held output by about 14 mV.
 
 .. figure:: calibration_tt.png
 
-   The search for 80, 100 and 120 kOhm pixels at the typical corner (schematic, from
-   ``signoff sim signoff/pitskim.toml column --corner tt``). Windows before the search
+   The search for 80, 100 and 120 kOhm pixels at the typical corner (extracted core with the
+   rest on its schematics, from ``signoff sim signoff/pitskim.toml column --corner tt`` of
+   2026-12-20). Windows before the search
    integrate with the reset code 128 and may rail.
 
 The code therefore changes only while the reset switch is closed, 2.5 us before the next
@@ -149,10 +150,13 @@ falls is not used for a decision.
 Electrical characteristics
 --------------------------
 
-All figures below come from ``signoff run signoff/pitskim.toml`` of 2026-12-19 on the
-schematic, because no block is drawn yet. tt is 1.8 V and 27 C, slow is ss, 1.71 V and
--40 C, and fast is ff, 1.89 V and 85 C. The noise is an estimate from ``.noise`` weighted by
-the 20 us window, because ngspice has no periodic noise analysis.
+All figures below come from the ``signoff run`` of signoff/pitskim.toml and signoff/core.toml
+in CI's ``make test`` of 2026-12-20 on a clean clone. tt is 1.8 V and 27 C, slow is ss,
+1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
+simulated. ctia_core and sample_hold are drawn, so every bench that holds them simulates their
+extracted netlists (capacitance only), and the DAC, comparator, pixel switch and bias stay on
+their schematics. The noise is an estimate from ``.noise`` weighted by the 20 us window,
+because ngspice has no periodic noise analysis.
 
 .. include:: characteristics.rst
 
@@ -161,3 +165,83 @@ the 20 us window, because ngspice has no periodic noise analysis.
    DNL of the skimming DAC over 30 mismatch samples at the typical corner (schematic, from
    ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30``). The largest step error
    sits at the 127 to 128 carry.
+
+Noise budget
+------------
+
+The table splits the held output's noise at the fast corner, for the 80 kOhm pixel at code
+52, by block. Each device's ``.noise`` contribution is weighted by the 20 us window exactly as
+the total is, so the powers add up to the total. The figures come from the noise bench in the
+same CI run (extracted core, schematic rest), where the 80 and 120 kOhm pixels tie as the
+worst case at 400.1 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Noise (uV rms)
+     - Share of the power
+   * - Op-amp (ctia_core)
+     - 303.3
+     - 57.5 %
+   * - DAC fixed 1.5 uA source
+     - 144.0
+     - 12.9 %
+   * - Pixel and blind pixel
+     - 142.9
+     - 12.8 %
+   * - Column bias, with the DAC's bias sink
+     - 103.9
+     - 6.7 %
+   * - kT/C of the reset and the S/H
+     - 74.5
+     - 3.5 %
+   * - DAC cells
+     - 72.5
+     - 3.3 %
+   * - iref diode and its source
+     - 62.2
+     - 2.4 %
+   * - References, S/H switch, comparator and drivers
+     - 38.0
+     - 0.9 %
+   * - Total
+     - 400.1
+     - 100 %
+
+The dynamic range is 0.9 V over the total, 67.0 dB at the fast corner. Within the op-amp, the
+degenerated NMOS load is no longer the main source after its redesign (see the design notes).
+
+Layout
+------
+
+ctia_core (the op-amp, Cint and the reset switch) and sample_hold are drawn by layout/core.py
+(``make layout``) and pass KLayout's and Magic's DRC and an LVS match with no waiver
+(``signoff run signoff/core.toml``). Cint is a 6 x 6 array of 22.2 um MIM units whose inner
+4 x 4 carry vg over out, in a ring of dummies tied to vss. The input pair sits in two
+common-centroid rows, and the mirrors are interdigitated with dummies at the row ends. amp and
+out are separate pins of ctia_core, joined by the ctia wrapper in the column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um^2)
+   * - ctia_core
+     - 184.83 x 327.08
+     - 60,453
+   * - sample_hold
+     - 57.93 x 45.90
+     - 2,659
+
+.. figure:: layout_ctia_core.png
+
+   ctia_core, drawn by layout/core.py (picture by ``make layout-plots``). Cint's array is at the
+   top, the PMOS rows below it, then the NMOS load and second stage, the degeneration
+   resistors, and the Miller network with the reset switch at the bottom.
+
+.. figure:: layout_sample_hold.png
+
+   sample_hold, drawn by layout/core.py. The 1 pF hold capacitor is at the lower left, the NMOS
+   devices are to its right, and the PMOS devices sit in their well above.

@@ -3,11 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. A second review of the plan later added T1, and a review of the first cut on transistors
-added D1 to D3. Each row gives the failing case, its
-severity, the fix now in the design (or why there is none), and the test or run that covers
-it. Figures in the fix column come from schematic runs. Those marked (scratch) come from runs
-of the block outside the repository, which no bench repeats; the others come from the bench
-in the last column.
+added D1 to D3. Each row gives the failing case, its severity, the fix now in the design (or
+why there is none), and the test or run that covers it. Figures in the fix column come from
+schematic runs, and those in the last column from the CI run of 2026-12-20, on the extracted
+core where a bench holds it. Those marked (scratch) come from runs of the block outside the
+repository, which no bench repeats. The others come from the bench in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ in the last column.
      - high
      - Input pair of 120/6 um lvt devices. Below the loop's corner every source is referred
        to vg as a current and weighted by (Tint/Cint)^2.
-     - noise bench (dynamic_range, 64.3 dB at fast), tests of noise_window.py (two 100 kOhm
+     - noise bench (dynamic_range, 67.0 dB at fast), tests of noise_window.py (two 100 kOhm
        resistors give 113.7 uV)
    * - R3
      - A model with a pixel current of 0.5 V / R misses the pixel switch, the op-amp's
@@ -74,7 +74,7 @@ in the last column.
        1.6 MOhm, and a lag that scales with the signal.
      - medium
      - Gate of nfet_01v8_lvt and pfet_01v8_lvt devices.
-     - sample_hold bench (sample_hold_ron, 10.3 kOhm at slow; sample_hold_pedestal)
+     - sample_hold bench (sample_hold_ron, 17.1 kOhm at slow; sample_hold_pedestal)
    * - R8
      - A single 20 um unit at 11.7 nA runs at gm/I of 23 /V and mismatches 1.6 %, so the
        30-sample DNL run fails about one time in ten.
@@ -115,8 +115,8 @@ in the last column.
      - Every bench returns the source's 20 MOhm to the diode's own voltage through a unity
        follower, so iref is 1.5 uA exactly. The dac bench measures an end-point LSB of
        11.607 nA at tt (11.581 nA at slow, 11.653 nA at fast), which the datasheet states.
-       The 80 kOhm pixel now ends at code 56 at typical.
-     - dac bench (lsb_na), column bench (codes 56, 163 and 234 at typical)
+       The 80 kOhm pixel now ends at code 57 at typical.
+     - dac bench (lsb_na), column bench (codes 57, 163 and 234 at typical)
    * - D2
      - The dynamic range was 64.3 dB at the fast corner. The op-amp was 80 % of the noise
        power, and the first stage's NMOS mirror load (12/6 um) alone was 65 %.

@@ -35,7 +35,7 @@ def plot_search():
     held_axis.legend(loc="upper left", fontsize=8)
     code_axis.set_ylabel("code")
     code_axis.set_xlabel("time (us)")
-    figure.suptitle("Calibration of three pixels, schematic, tt (signoff sim column)", fontsize=10)
+    figure.suptitle("Calibration of three pixels, extracted core, tt (signoff sim column)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/calibration_tt.png", dpi=90)
 

@@ -17,37 +17,55 @@ offset for normal reading.
  2 pF  [switch]   |  vcm-[+  two-stage     ]         1 pF       | StrongARM |       |
    100k res_high_po (test mode)                                 +-----------+       |
                   +<-- skimming DAC: +1.5 uA PMOS, 0..3 uA NMOS sink <-- code[7:0]  |
-                       iref 1.5 uA = MSB, LSB 11.72 nA                              |
+                       iref 1.5 uA = MSB, LSB 11.6 nA                               |
    clk rst_n cal integ test test_code --> search logic (sar_logic.sv) <-------------+
                                       --> ctia_rst sh_smp cmp_clk code done stalled
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pitskim.toml` of 2026-12-19 on the
-schematic (no block is drawn yet), with the bench named. Corners are tt (1.8 V, 27 C), slow
-(ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). The noise figure is an estimate from `.noise`
-weighted by the integration window, because ngspice has no periodic noise analysis.
+Every figure below comes from `signoff run` on signoff/pitskim.toml and signoff/core.toml in
+CI's `make test` of 2026-12-20 on a clean clone, with the bench named. Corners are tt (1.8 V,
+27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). ctia_core and sample_hold are
+drawn, so every bench that holds them simulates their extracted netlists, with the DAC,
+comparator, pixel switch and bias on their schematics ("extracted core" below). The noise
+figure is an estimate from `.noise` weighted by the integration window, because ngspice has no
+periodic noise analysis.
 
-| Figure | Limit | Result | Bench and runs |
-|---|---|---|---|
-| Calibrated error, 100 kOhm pixel, typical | +/-32 mV | -13.8 mV | column, tt |
-| Calibrated error, 100 kOhm pixel, every corner | +/-32 mV | -13.8 to -11.3 mV | column, 3 corners |
-| Calibrated error, 80, 100 and 120 kOhm pixels | +/-32 mV | -13.8 to -1.7 mV | column, 3 corners |
-| Calibrated error, mismatch | +/-32 mV | -13.8 to -0.2 mV | column, tt, 10 samples x 3 pixels |
-| CTIA INL, 0.5 to 1.4 V | 0.2 % (0.1 % stretch) | 0.0084 % | inl, 3 corners |
-| Dynamic range | 63 dB | 64.3 dB (fast) to 67.3 dB | noise, 3 corners |
-| CTIA phase margin | 55 deg | 64.0 deg (fast) | stability, 3 corners |
-| DAC DNL | 0.75 LSB | 0.30 LSB | dac, tt, 30 samples |
-| DAC reversals | 0 | 0 | dac, tt, 30 samples |
-| Column power | 200 uW | 84.0 uW | column, tt |
-| Model against transistors | 5 mV | not built yet | model |
-| S/H on-resistance | 50 kOhm | 10.3 kOhm (slow) | sample_hold, 3 corners |
-| Comparator offset sigma | 2.5 mV | 1.36 mV | comparator, tt, 10 samples |
-| Test mode, held at code 255 (3 us window) | 1.4 V | 1.21 V (fast) | test_mode, 3 corners |
+| Figure | Limit | Result | Netlist | Bench and runs |
+|---|---|---|---|---|
+| Calibrated error, 100 kOhm pixel, typical | +/-32 mV | -7.3 mV | extracted core | column, tt |
+| Calibrated error, 100 kOhm pixel, every corner | +/-32 mV | -7.3 to -4.4 mV | extracted core | column, 3 corners |
+| Calibrated error, 80, 100 and 120 kOhm pixels | +/-32 mV | -12.2 to -0.2 mV | extracted core | column, 3 corners |
+| Calibrated error, mismatch | +/-32 mV | -16.0 to -1.2 mV | extracted core | column, tt, 10 samples x 3 pixels |
+| CTIA INL, 0.5 to 1.4 V | 0.2 % (0.1 % stretch) | 0.0180 % | extracted core | inl, 3 corners |
+| Drawn core alone, INL | 0.2 % | 0.0192 % | extracted | core (signoff/core.toml), 3 corners |
+| Dynamic range | 63 dB | 67.0 dB (fast) to 70.1 dB | extracted core | noise, 3 corners |
+| CTIA phase margin | 55 deg | 57.0 deg (fast) | extracted core | stability, 3 corners |
+| DAC DNL | 0.75 LSB | 0.30 LSB | schematic | dac, tt, 30 samples |
+| DAC reversals | 0 | 0 | schematic | dac, tt, 30 samples |
+| Column power | 200 uW | 81.1 uW | extracted core | column, tt |
+| Model against transistors | 5 mV | not built yet | | model |
+| Logic bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | not built yet | | |
+| S/H pedestal, -40 to 85 C | 2 mV | 0.71 mV (fast, -40 C) | extracted core | sample_hold, 3 corners x 3 temperatures |
+| S/H on-resistance | 50 kOhm | 17.1 kOhm (slow) | extracted core | sample_hold, 3 corners |
+| Comparator offset sigma | 2.5 mV | 1.36 mV | schematic | comparator, tt, 10 samples |
+| Test mode, held at code 255 (3 us window) | 1.4 V | 1.18 V (fast) | extracted core | test_mode, 3 corners |
 
 The calibrated error is negative by design: the search keeps the largest code whose held
-output stays below vref, so the result lies up to one LSB (14.6 mV) under it.
+output stays below vref, so the result lies up to one LSB (14.6 mV) under it. The drawn core
+passes KLayout's and Magic's DRC and LVS with no waiver. Every bench also met its rows at four
+crossed corners (slow devices at 85 C, fast ones at -40 C, and the passives against the
+transistors), in scratch runs of `make crossed` recorded in `doc/design_notes.rst`.
+
+## Layout
+
+![ctia_core](doc/layout_ctia_core.png)
+
+ctia_core is 184.83 x 327.08 um (60,453 um^2) and sample_hold 57.93 x 45.90 um (2,659 um^2),
+as drawn by `make layout` and measured by `signoff run signoff/core.toml`. Most of ctia_core
+is Cint, a 6 x 6 array of 22.2 um MIM units at the top, of which the inner 4 x 4 carry the
+16 pF.
 
 ## Operation
 
@@ -61,25 +79,33 @@ found are in `doc/design_review.rst`, and the failures met during design in
 
 You need `signoff`, the project's sign-off command, installed on the machine. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. The project also needs ngspice 45 with
-d_cosim, Icarus Verilog 13 and the sky130A kit. Set up with:
+d_cosim, Icarus Verilog 13, KLayout with its Python module, Magic, Netgen and the sky130A kit.
+Set up with:
 
 ```
 export PDK_ROOT=/path/to/pdks    # the folder that holds sky130A
 make rtl                         # compiles the search logic for ngspice's d_cosim
+make layout                      # draws ctia_core and sample_hold into build/gds
 ```
 
-Then `make column` runs the whole column at the typical corner and prints the calibrated
-result, and `make test` runs the measurement tests and `signoff run` on every configuration in
-`signoff/`. `.ci/run` does all of this from a clean clone. While the rows in
-`signoff/pending` stand, the verdict is SIGNOFF OPEN, which is not a sign-off.
+`make layout` runs `$PYTHON_EXE` (or python3), which must import `klayout.db`. Then
+`make column` runs the whole column at the typical corner and prints the calibrated result,
+and `make test` runs the measurement tests and `signoff run` on every configuration in
+`signoff/`: signoff/core.toml (DRC, LVS and the drawn core's INL) and signoff/pitskim.toml
+(every row of the column). `make crossed` runs every bench once at the four crossed corners,
+outside sign-off. `.ci/run` does all of this but `make crossed` from a clean clone, in about
+22 minutes on 8 cores. While the rows in `signoff/pending` stand, the verdict of
+signoff/pitskim.toml is SIGNOFF OPEN, which is not a sign-off. signoff/core.toml ends
+SIGNOFF PASS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the column top `column.sp` |
+| layout/ | the klayout.db script that draws ctia_core and sample_hold, and their pictures' script |
 | benches/ | ngspice decks and their measurement scripts |
 | rtl/ | the search logic and its co-simulation wrapper |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, and planted faults in `tests/faults/` |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes and plots |

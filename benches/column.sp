@@ -90,6 +90,7 @@ let vg_mv = vg_end*1000
 echo "code = $&code_final"
 echo "done = $&done_end"
 echo "vg_mv = $&vg_mv"
+echo "held_v = $&held_end"
 echo "power_uw = $&power"
 
 * waveform on the 200 ns grid, for the datasheet's plot

@@ -166,6 +166,7 @@ foreach case 1 2 3
   let phase_u = 0
   meas ac ugf when loop_mag=1 fall=last
   meas ac phase_u find loop_phase when loop_mag=1 fall=last
+  wrdata loop_gain_{$name}.txt loop_mag loop_phase
   if ugf < 0
     echo "$name: the loop gain never falls through 1"
   else

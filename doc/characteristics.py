@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUES = (ROOT / "build/signoff/pitskim/spec/values.csv", ROOT / "build/signoff/core/spec/values.csv")
 OUTPUT = ROOT / "doc/characteristics.rst"
 CONFIGS = (ROOT / "signoff/pitskim.limits.toml", ROOT / "signoff/pitskim.toml", ROOT / "signoff/core.limits.toml")
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 
 # Benches that hold ctia_core or sample_hold simulate their extracted netlists, and the rest of
 # the column on its schematics, which signoff reports as a schematic run
@@ -40,7 +40,28 @@ ROWS = (
     ("test_mode_top", "Test mode, held at code 255"),
     ("test_mode_carry", "Test mode, code 127 to 128 step"),
     ("test_mode_readback", "Test mode, codes misread"),
+    ("model", "Model minus transistors, held at the final code"),
+    ("model_calibration", "Model, calibrated error of 401 pixels, 80 to 120 kOhm"),
+    ("logic_bench", "Search logic, failed checks of its testbench"),
+    ("logic_reset", "Search logic, unknown outputs after reset"),
+    ("flow_violations", "Search logic, routing and antenna violations"),
+    ("flow_slack_slow", "Search logic, worst slack at the slow Liberty"),
+    ("flow_slack_fast", "Search logic, worst slack at the fast Liberty"),
 )
+
+# Rows that judge no transistor netlist, with what they judge
+SOURCES = {
+    "model": "model against extracted core, schematic rest",
+    "model_calibration": "model from extracted-core block runs",
+    "logic_bench": "RTL and model in Icarus",
+    "logic_reset": "RTL and model in Icarus",
+    "flow_violations": "routed logic",
+    "flow_slack_slow": "routed logic",
+    "flow_slack_fast": "routed logic",
+}
+
+# The flow's slack rows are judged at tt but time the kit's slow and fast Liberty
+PLACED = {"flow_slack_slow": "slow", "flow_slack_fast": "fast"}
 
 
 def limits():
@@ -102,6 +123,8 @@ def main():
             picked = [float(record["value"]) for record in by_row[name]
                       if record["where"].split(",")[0].split(" ")[0] == corner]
             cells.append(span(picked) if picked else "")
+        if name in PLACED:
+            cells = [cells[0] if corner == PLACED[name] else "" for corner in CORNERS]
         netlists = {record.get("netlist", "") for record in by_row[name]}
         if not netlists <= set(NETLISTS):
             print(f"characteristics: row {name} has an unknown netlist {sorted(netlists)}", file=sys.stderr)
@@ -109,6 +132,7 @@ def main():
         source = ", ".join(sorted(NETLISTS[each] for each in netlists))
         if source == "schematic" and bounds[name]["figure"].split(".")[0] in HOLDING_DRAWN:
             source = "extracted core, schematic rest"
+        source = SOURCES.get(name, source)
         lines += [f"   * - {label}", f"     - {describe_limit(bounds[name])}",
                   f"     - {bounds[name].get('unit', '')}", f"     - {source}"]
         lines += [f"     - {cell}" for cell in cells]

@@ -8,6 +8,10 @@ blind pixel's for 20 us on 16 pF, a transmission-gate sample-and-hold keeps the 
 closed, the comparator checks the held output against vref after each window, and the search
 logic sets one DAC bit per window, MSB first.
 
+The IP is delivered as one SPICE subcircuit a block with the column top (circuits/), the drawn
+CTIA core and S/H (layout/core.py), the search logic in SystemVerilog (rtl/) and a real-number
+model of the column for imager simulations (model/).
+
 Ports
 -----
 
@@ -83,19 +87,11 @@ Ports
      - logic
      - a search was abandoned because integration windows stopped
 
-Apply integ edges between clk rises, at least 0.5 us from either rise.
+Timing
+------
 
-Operation
----------
-
-The net current that leaves vg is integrated on Cint, so the held output is
-
-   Vheld = vcm + (vg/(R + Ron) + code x LSB - (1.0 V - vg)/100 kOhm - 1.5 uA) x Tint/Cint
-
-where R is the bolometer, Ron the pixel switch and LSB is close to iref/128 = 11.72 nA. With
-1.5 uA into iref the dac bench measures an end-point LSB of 11.607 nA at tt, 11.581 nA at slow
-and 11.653 nA at fast (schematic, ``signoff sim signoff/pitskim.toml dac --samples 0``). One
-LSB moves the held output by about 14 mV.
+The bench or the imager supplies clk and the integration windows. The search logic changes the
+DAC code only while the CTIA's reset is closed.
 
 .. list-table::
    :header-rows: 1
@@ -109,54 +105,141 @@ LSB moves the held output by about 14 mV.
    * - next clk rise
      - the reset switch closes and the comparator strobes
    * - following clk rise
-     - the logic clears the trial bit if held is above vref, and sets the next bit
+     - the logic clears the trial bit if held is above vref, sets the next bit and the code
+       moves, 2.5 us before the next window
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Requirement
+   * - clk
+     - 1 MHz, with edges of 1.5 ns or faster on chip (the benches use 5 ns, see Search logic)
+   * - integ
+     - 20 us high and 4 us low while calibrating or reading, 3 us high in test mode, edges at
+       least 100 ns from a clk rise (the benches place them midway between rises)
+   * - cal, test, test_code
+     - levels, synchronised inside (cal through two flip-flops), changed between clk rises
+   * - rst_n
+     - asserted asynchronously, released between clk rises
+   * - power-up
+     - 60 us from the supply and iref to the first decision window
+
+The DAC's gate line charges from iref with a time constant of about 6 us (a scratch transient
+of skim_dac on the schematic, which no bench repeats), which sets the 60 us power-up wait.
+
+Operation
+---------
+
+The net current that leaves vg is integrated on Cint, so the held output is
+
+   Vheld = vcm + (vg/(R + Ron) + code x LSB - (1.0 V - vg)/100 kOhm - 1.5 uA) x Tint/Cint
+
+where R is the bolometer, Ron the pixel switch and LSB is close to iref/128 = 11.72 nA. With
+1.5 uA into iref the dac bench measures an end-point LSB of 11.607 nA at tt, 11.581 nA at slow
+and 11.653 nA at fast (schematic, ``signoff sim signoff/pitskim.toml dac --samples 0``). One
+LSB moves the held output by about 14 mV.
+
+Calibration
+~~~~~~~~~~~
+
+Hold cal high while the shutter is closed. A search starts at the first decision slot after cal
+is seen high, also when rst_n is released with cal already high, and its first window runs
+with code 1000 0000 from its start. Each window decides one bit, MSB first. After eight
+decisions done rises and the trim code is in use, so a calibration takes nine windows
+(216 us) from its start, and the ninth window reads the pixel with its trim. The search keeps
+the largest code whose held output is still at or below vref, so the calibrated result lies
+up to one LSB under vref.
 
 .. figure:: calibration_tt.png
 
    The search for 80, 100 and 120 kOhm pixels at the typical corner (extracted core with the
    rest on its schematics, from ``signoff sim signoff/pitskim.toml column --corner tt`` of
-   2026-12-20). Windows before the search
-   integrate with the reset code 128 and may rail.
+   2026-12-20). Windows before the search integrate with the reset code 128 and may rail.
 
-The code therefore changes only while the reset switch is closed, 2.5 us before the next
-window. A search starts at the first decision slot after cal is seen high, which includes the
-case where rst_n is released with cal already high. After eight decisions done rises and the
-trim code is in use, so a calibration takes nine windows (216 us) from its start. The search
-keeps the largest code whose held output is still below vref, so the calibrated result lies
-up to one LSB under vref.
+done is low from the moment a search is due (cal seen high) until the search ends, and it is
+low in test mode. Read the code when done is high. Keep cal high for the whole search and
+lower it before the next calibration, because a new search starts only after cal has been
+seen low.
 
-A search is abandoned, and the previous trim code returns, when cal falls before done, when
-test mode is entered, or when no window ends for 64 clock cycles. The last case also sets
-stalled until the next search starts. A search cut off by test mode starts again after test
-falls if cal is still high. An open pixel ends at code 255 and a shorted one at code 0, both
-with done high. The DAC's gate line charges from iref with a time constant of about 6 us (a scratch
-transient of skim_dac on the schematic; no bench holds this figure), so allow 60 us after
-power-up before the first decision window.
+Abnormal inputs
+~~~~~~~~~~~~~~~
 
-Production test mode
---------------------
+Every abnormal sequence ends in a defined code with the flags below. The logic bench checks
+each case against the model.
 
-With test high (taken while the reset is closed) the pixel switch opens, an on-chip 100 kOhm
-res_high_po connects vg to vss, the fixed 1.5 uA source turns off, and the code follows
-test_code. Its 5 uA cancels the blind pixel's, so the held output rises with code x LSB alone.
-Use a 3 us integ window in test mode, so that code 255 stays inside the linear swing. The
-held output is then about 0.5 V + code x 2.1 mV at the typical corner (test_mode bench,
-schematic), and the DAC's linearity,
-including the 127 to 128 carry, can be read without optics. The on-chip resistor follows its
-corner, so code 0 holds at 0.43 V at the slow corner and 0.61 V at the fast one (test_mode
-bench). Trim the blind pixel's supply to place code 0 near 0.5 V. The first window after test
-falls is not used for a decision.
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - done
+     - stalled
+   * - cal falls before done
+     - previous trim code, at the next slot
+     - high if a trim code exists
+     - unchanged
+   * - test rises during a search
+     - test_code, then the search starts again after test falls (the first window after
+       test is not used) if cal is still high
+     - low until that search ends
+     - unchanged
+   * - no window ends for 64 clock cycles (integ stuck low)
+     - previous trim code
+     - high if a trim code exists
+     - high until the next search starts
+   * - integ stuck high
+     - the trial code stays until the reset closes, then the previous trim code
+     - low until the reset closes
+     - high until the next search starts
+   * - open pixel
+     - 255
+     - high
+     - low
+   * - shorted pixel
+     - 0
+     - high
+     - low
+
+A code of 0 or 255 with done high therefore marks a pixel outside the trim range. After a
+stall, the logic starts a new search only once cal has been seen low and high again, or after
+rst_n. A missing iref or vcm has not been simulated.
+
+Production test procedure
+-------------------------
+
+Test mode swaps the pixel for an on-chip 100 kOhm res_high_po from vg to vss, turns the fixed
+1.5 uA source off and hands the DAC code to test_code. The resistor's 5 uA cancels the blind
+pixel's, so the held output rises with code x LSB alone and the DAC can be read without optics.
+
+1. Hold cal low. Raise test and set test_code between clk rises. Both are taken while the
+   reset is closed, so they apply from the next window.
+2. Run integ at 3 us high and 4 us low, so that code 255 stays inside the linear swing. Discard
+   the first window after each change of test or test_code.
+3. For each code, read held 0.5 us after integ falls. It is about 0.5 V + code x 2.1 mV at the
+   typical corner (test_mode bench, extracted core).
+4. Take the gain from codes 0 and 255 and the DNL from the steps, including the 127 to 128
+   carry. The test_mode rows give the limits that the design meets.
+5. Lower test. The first window after test falls is not used for a decision, and done stays
+   low in test mode.
+
+The on-chip resistor follows its corner, so code 0 holds at 0.43 V at the slow corner and
+0.61 V at the fast one (test_mode bench). Trim the blind pixel's supply to place code 0 near
+0.5 V.
 
 Electrical characteristics
 --------------------------
 
 All figures below come from the ``signoff run`` of signoff/pitskim.toml and signoff/core.toml
-in CI's ``make test`` of 2026-12-20 on a clean clone. tt is 1.8 V and 27 C, slow is ss,
+in CI's ``make test`` of RUN_DATE on a clean clone. tt is 1.8 V and 27 C, slow is ss,
 1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
 simulated. ctia_core and sample_hold are drawn, so every bench that holds them simulates their
 extracted netlists (capacitance only), and the DAC, comparator, pixel switch and bias stay on
-their schematics. The noise is an estimate from ``.noise`` weighted by the 20 us window,
-because ngspice has no periodic noise analysis.
+their schematics. The model rows compare the real-number model with that column, the logic
+rows run the RTL with the model in Icarus, and the flow rows time the routed search logic at
+the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty. The noise is an
+estimate from ``.noise`` weighted by the 20 us window, because ngspice has no periodic noise
+analysis.
 
 .. include:: characteristics.rst
 
@@ -165,6 +248,23 @@ because ngspice has no periodic noise analysis.
    DNL of the skimming DAC over 30 mismatch samples at the typical corner (schematic, from
    ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30``). The largest step error
    sits at the 127 to 128 carry.
+
+.. figure:: inl_residual_tt.png
+
+   The CTIA's output ramp less its least-squares line over 0.5 to 1.4 V, in % of the 0.9 V
+   swing, at the typical corner (extracted core, schematic rest, from ``signoff sim
+   signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-20). The largest residual,
+   0.0155 % at the top of the swing, is the INL that the inl bench reports at tt.
+
+.. figure:: loop_gain_tt.png
+
+   The CTIA's loop gain by double injection, integrating with out at 0.5 V and at 1.4 V and
+   in reset, at the typical corner (extracted core, schematic rest, from ``signoff sim
+   signoff/pitskim.toml stability --corner tt --samples 0`` of 2026-12-20). The dots mark the
+   unity-gain points at 2.27, 2.20 and 2.74 MHz, and the bars the phase margins of 70.8, 71.1
+   and 64.7 degrees. While integrating, the loop gain also rises through unity near 10 Hz,
+   where the pixel and blind pixel at vg still outweigh Cint, so the margin is read at the last
+   crossing.
 
 Noise budget
 ------------
@@ -212,6 +312,168 @@ worst case at 400.1 uV.
 The dynamic range is 0.9 V over the total, 67.0 dB at the fast corner. Within the op-amp, the
 degenerated NMOS load is no longer the main source after its redesign (see the design notes).
 
+.. figure:: noise_fast.png
+
+   The held output's noise for the 80 kOhm pixel at the fast corner (extracted core, schematic
+   rest, from ``signoff sim signoff/pitskim.toml noise --corner fast --samples 0`` of
+   2026-12-20, which gives the figures of the table above). On the left is the ``.noise``
+   output density weighted by the 20 us window, with the rms accumulated up to each frequency
+   (393.1 uV for the window alone). On the right is the budget by block, including the hold
+   capacitor's kT/C.
+
+Real-number model
+-----------------
+
+model/pitskim_column.sv is a SystemVerilog real-number model of the column for an imager's
+simulation. It contains the search logic of rtl/sar_logic.sv and, in
+model/pitskim_column_analog.sv, the column's equations: the pixel current vg/(R + Ron), the
+blind pixel's (1.0 V - vg)/100 kOhm, the fixed source, the eight bit currents, integration on
+the effective Cint over the window, the reset step, the S/H pedestal and the comparator's
+offset. The analog pins are real ports: vcm and vref in volts, and r_pixel, the bolometer in
+ohms (1e12 or more is an open pixel, 0 a short). held is exact at the hold, and out is updated
+only at input events.
+
+Instantiate one model a column and give it the parameters of a corner:
+
+.. code-block:: systemverilog
+
+   for (genvar column = 0; column < COLUMNS; column++) begin : columns
+       pitskim_column #(
+   `include "column_params_tt.svh"
+       ) readout (
+           .clk(clk), .rst_n(rst_n), .cal(shutter_closed), .integ(integ), .test(1'b0),
+           .test_code(8'h00), .vcm(0.5), .vref(0.95), .r_pixel(bolometer_ohms[column]),
+           .held(held[column]), .code(trim[column]), .done(done[column]),
+           .stalled(stalled[column]));
+   end
+
+and compile it with ``iverilog -g2012 -I model rtl/sar_logic.sv
+model/pitskim_column_analog.sv model/pitskim_column.sv`` and your own files. Without the
+include, the model takes the design's nominal values.
+
+The parameter files model/column_params_tt.svh, _slow.svh and _fast.svh are written by
+benches/model.py from block simulations at each corner (``make model-sweeps`` of 2026-12-20,
+extracted core, schematic rest). The DAC and pixel switch are read at DC. An integration of
+the analog column at two trial codes either side of the 100 kOhm pixel's ideal code gives vg's
+offset, the effective Cint (which carries the op-amp's tracking error and the wiring at vg),
+the reset step and the pedestal line, and the comparator bench gives the comparator's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt
+     - slow
+     - fast
+   * - VG_OFFSET
+     - vg minus vcm in reset (uV)
+     - -44.5
+     - -34.8
+     - -54.6
+   * - RON_PIXEL
+     - pixel switch (Ohm)
+     - 322
+     - 382
+     - 288
+   * - R_TEST
+     - test resistor and its switch (kOhm)
+     - 100.3
+     - 109.1
+     - 89.8
+   * - I_FIX
+     - fixed source (uA)
+     - 1.5011
+     - 1.4971
+     - 1.5046
+   * - I_BIT0
+     - bit 0 (nA)
+     - 11.651
+     - 11.704
+     - 11.638
+   * - I_BIT7
+     - bit 7 (nA)
+     - 1491.1
+     - 1498.0
+     - 1489.3
+   * - CINT
+     - effective Cint (pF)
+     - 17.221
+     - 19.169
+     - 15.305
+   * - RESET_STEP
+     - out minus vg as the reset opens (mV)
+     - 0.363
+     - 0.307
+     - 0.204
+   * - PEDESTAL
+     - held minus out at vref (mV)
+     - -0.194
+     - -0.277
+     - -0.349
+   * - CMP_OFFSET
+     - comparator trip minus vref (mV)
+     - 0.024
+     - 0.015
+     - 0.054
+
+The model bench (row model) runs the transistor column's search for the 100 kOhm pixel at tt,
+holds the model at the transistors' final code, and prints the difference of the held outputs.
+The characteristics table gives it. The model_sweep bench (row model_calibration) calibrates
+401 pixels from 80 to 120 kOhm, 100 Ohm apart, on the model at every corner in CI.
+``make model-sweeps`` repeats that sweep at each corner and for ten mismatch samples of the
+block runs at tt, outside CI. Every run of 2026-12-20 met the +/-32 mV limit, and none missed:
+
+.. include:: model_sweeps.rst
+
+.. figure:: model_sweep.png
+
+   Calibrated error of the model over 401 pixels at each corner and for ten mismatch samples
+   at tt (``make model-sweeps`` of 2026-12-20, parameters from extracted-core block runs). Each
+   arc is one trim code, which holds the output up to one LSB under vref.
+
+Search logic
+------------
+
+rtl/sar_logic.sv holds the search: the trial and trim registers, the bit index, a two-stage
+synchroniser on cal, the watchdog and the test-mode multiplexer. Its self-checking testbench
+(tb/logic_tb.sv, bench logic) runs it with the model in Icarus through the cases below, and
+checks each final code against the model's ideal code (the largest code whose held output is
+at or below vref plus the comparator's offset), the done and stalled flags, that the code
+never moves inside an open window and that done never pulses for less than a clock.
+tb/reset_tb.sv asserts rst_n at time 0 and in mid-search, with the other inputs unknown or
+toggling, and counts unknown outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Sequence
+   * - normal_search
+     - 80, 100 and 120 kOhm pixels
+   * - cal_mid_window
+     - cal rises 12.25 and 19.75 us into a window
+   * - restart_mid_trial
+     - cal falls and rises again inside a trial window
+   * - reset_with_cal_high
+     - rst_n released with cal already high
+   * - test_mid_search
+     - test high for four windows in mid-search, then a new search
+   * - stalled_integ_low, stalled_integ_high
+     - integ stops low or high after the third trial
+   * - open_pixel, shorted_pixel
+     - 1e12 Ohm and 0 Ohm
+
+flow/run.sh takes the logic through the kit's OpenROAD flow on sky130hd (``make flow``), with
+the clock at 1 MHz and the port budgets of the column's timing in flow/constraint.sdc, and
+times the routed block with a 5 % derate at each end. In the run of ``make flow`` of
+2026-12-20 the routed block held 328 standard cells (2,798 um^2) on a die of 6,108 um^2, and
+the characteristics table gives its violations and slack from CI. The least slack at the fast
+Liberty is the removal check of rst_n, whose release the constraints place anywhere up to
+0.5 us after a clk rise. The SDC gives every input the bench's 5 ns edges, which exceed the
+cells' 1.5 ns transition limit at each input's first cell (14 pins). The flow rows do not
+count transition, so drive the logic's inputs with edges of 1.5 ns or faster on chip.
+
 Layout
 ------
 
@@ -245,3 +507,25 @@ out are separate pins of ctia_core, joined by the ctia wrapper in the column.
 
    sample_hold, drawn by layout/core.py. The 1 pF hold capacitor is at the lower left, the NMOS
    devices are to its right, and the PMOS devices sit in their well above.
+
+Area
+----
+
+ctia_core and sample_hold take the bounding box of their drawn layout (``make layout``). The
+other analog blocks are estimated from their schematics: each device's footprint (a MOS with
+its contacted diffusion, poly end caps and diffusion spacing, a res_high_po with its two
+2.2 um heads, a MIM plate with its spacing) times 2.5 for wiring, taps, guard rings and
+dummies. The factor comes from ctia_core, whose drawn area is 2.4 times its device footprints
+once Cint's dummy units are counted. The search logic is the standard-cell area of a Yosys
+synthesis on sky130_fd_sc_hd, and the column's kit buffers are their Liberty areas, both at
+60 % utilization. The least width is the narrow side of a drawn cell, or of the largest
+device in an estimated block. Regenerate the table with ``make area``.
+
+.. include:: area.rst
+
+The column height is the summed area over the pitch, so it assumes that every block is
+redrawn to the column's width with its area unchanged. As drawn, ctia_core (184.83 um wide)
+fits neither pitch, and sample_hold (45.90 um at its narrowest) fits only 50 um. At 17 um the
+MIM plates must be reshaped as well, because Cint's 22.2 um units, the 42 um Miller capacitor
+and the 22.4 um hold capacitor are wider than the pitch. The skimming DAC takes 58 % of the
+area, most of it in its 2,097 devices of 0.42/19 um, so it sets the column's height.

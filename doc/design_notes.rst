@@ -329,4 +329,37 @@ Search lost after test mode
    A search cut off by test mode did not start again when test fell with cal still high,
    because the logic re-arms only on seeing cal low. Test mode now re-arms the search it
    abandons, so a new search starts at the slot after the unused first window. This was found
-   with a scratch Icarus sequence; the logic bench that will hold the case is not built yet.
+   with a scratch Icarus sequence and is now the logic bench's case test_mid_search.
+
+done on a stale trim code after test mode
+   When test mode cut a search and test fell with cal still high, done rose on the old trim
+   code and stayed high for two windows until the search ran again. A tester waiting for done
+   would have read 234 for a 100 kOhm pixel. done now stays low from the moment a search is due
+   until it ends (logic bench, test_mid_search).
+
+Code moved inside an open window by the watchdog
+   With integ stuck high, the watchdog returned the trim code 64 us after the last decision,
+   while the reset was still open. The abandoned trial code now stays in use, with stalled
+   high and done low, until the reset closes (logic bench, stalled_integ_high).
+
+done pulsed as a search started
+   done was first a gate on trim_valid, searching and the armed flag. When a search starts,
+   armed and searching change on the same edge, and Icarus pulsed done for 0 ns. The model's
+   sweep took that pulse for the end of the search and read trial code 128 as the result for
+   392 of its 401 pixels at the fast corner (-900 mV). done is now a register set and cleared
+   with the state it reports, and the logic bench fails any done pulse shorter than a clock.
+
+Model
+-----
+
+Model bench dead at the slow corner
+   The model bench's DC deck stopped at the slow corner on a BSIM parameter check
+   (Pclm negative in the iref mirror's bin), while the dac bench passed with the same devices.
+   The bench ran ngspice with a start-up file of its own, without the kit's HSPICE
+   compatibility mode that signoff gives its decks. It now uses signoff's start-up folder, and
+   its figures agree with the plain decks' at every corner.
+
+Trial codes ignored by the integration deck
+   The model's first integration held out at 0.469 V at both trial codes, because the deck's
+   own default code levels came after the bench's and overrode them, so both windows ran at
+   code 128. The deck now takes its code levels from the bench alone.

@@ -44,7 +44,9 @@ repository, which no bench repeats. The others come from the bench in the last c
      - high
      - The model takes bit currents, vg's offset, the pixel path's resistance and the
        effective Cint from block runs at the same corner.
-     - model bench, not built yet (listed in signoff/pending)
+     - model bench (model row, the model at the transistors' final code for the 100 kOhm
+       pixel at tt) and model_sweep bench (model_calibration row at every corner), with tests
+       of the fit in tests/test_model_fit.py
    * - R4
      - A rising cal loaded the MSB at once, so a window could integrate two codes. A restart
        mid-trial and a release of rst_n with cal high could end at a wrong code or never
@@ -54,9 +56,9 @@ repository, which no bench repeats. The others come from the bench in the last c
        decision slot after cal is seen high, also after rst_n is released. cal falling
        abandons the search and restores the trim code. The first window after test mode is
        not used.
-     - column bench (normal sequence at every corner); the logic bench with the cases cal
-       mid-window, restart, rst_n with cal high and test exit is not built yet (listed in
-       signoff/pending)
+     - column bench (normal sequence at every corner); logic bench (logic_bench row, cases
+       cal_mid_window, restart_mid_trial, reset_with_cal_high and test_mid_search) and the
+       planted fault never_clear
    * - R5
      - With the on-chip 100 kOhm in test mode, the net current is (code - 128) LSB, so codes
        under 128 drive the output below its reset level and cannot be read.
@@ -130,7 +132,9 @@ repository, which no bench repeats. The others come from the bench in the last c
    * - D3
      - No document gave the column's area, so a user could not fit it to a pitch.
      - medium
-     - An area table by block and the column's height at a 17 um and a 50 um pitch, with the
-       datasheet's next revision. The drawn cells' areas are already reported by the core
-       sign-off.
-     - not covered yet
+     - An area table by block and the column's height at a 17 um and a 50 um pitch in the
+       datasheet. The drawn cells come from the layout, the rest are estimated from device
+       area with a routing factor of 2.5. The column is about 177,000 um^2, 58 % of it the
+       DAC, so it is 10.4 mm tall at 17 um and 3.5 mm at 50 um, and ctia_core must be redrawn
+       narrower for either pitch.
+     - doc/area.py (``make area``) and its tests in tests/test_area.py

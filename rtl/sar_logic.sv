@@ -34,6 +34,8 @@ module sar_logic #(
     logic       armed;
     logic       hold_off;
     logic       trim_valid;
+    logic       keep_trial;
+    logic       done_q;
     logic [7:0] trial;
     logic [7:0] trim;
     logic [2:0] bit_index;
@@ -101,6 +103,8 @@ module sar_logic #(
             armed       <= 1'b1;
             hold_off    <= 1'b0;
             trim_valid  <= 1'b0;
+            keep_trial  <= 1'b0;
+            done_q      <= 1'b0;
             stalled     <= 1'b0;
             trial       <= MID_SCALE;
             trim        <= MID_SCALE;
@@ -113,14 +117,31 @@ module sar_logic #(
             if (searching && !slot) idle_cycles <= idle_cycles + 7'd1;
             else idle_cycles <= 7'd0;
 
+            // done is set and cleared with the state it reports, on the same edge as the code, so
+            // that it never pulses while armed and searching change together.
+            // A search that is due clears it at once.
+            if (start_search) done_q <= 1'b0;
+
+            if (reset_closed && keep_trial) begin
+                keep_trial <= 1'b0;
+                done_q     <= trim_valid & ~start_search;
+            end
+
             if (watchdog_expired) begin
-                // Integration windows stopped arriving: abandon and keep the last trim code.
-                searching <= 1'b0;
-                stalled   <= 1'b1;
+                // Integration windows stopped arriving: abandon and return to the last trim code.
+                // With integ stuck high the trial code stays until the reset closes, so the code
+                // never moves inside an open window.
+                searching  <= 1'b0;
+                stalled    <= 1'b1;
+                keep_trial <= ~reset_closed;
+                done_q     <= trim_valid & reset_closed & ~start_search;
             end else if (slot) begin
                 if (test_q) begin
                     // A search cut off by test mode starts again once test falls, if cal stays high.
-                    if (searching) armed <= 1'b1;
+                    if (searching) begin
+                        armed  <= 1'b1;
+                        done_q <= 1'b0;
+                    end
                     searching <= 1'b0;
                     hold_off  <= 1'b1;
                 end else if (hold_off) begin
@@ -128,6 +149,7 @@ module sar_logic #(
                     hold_off <= 1'b0;
                 end else if (searching && armed && !cal_sync) begin
                     searching <= 1'b0;
+                    done_q    <= trim_valid;
                 end else if (start_search) begin
                     searching <= 1'b1;
                     armed     <= 1'b0;
@@ -140,6 +162,7 @@ module sar_logic #(
                         trim       <= decided;
                         trim_valid <= 1'b1;
                         searching  <= 1'b0;
+                        done_q     <= 1'b1;
                     end else begin
                         bit_index <= bit_index - 3'd1;
                     end
@@ -149,7 +172,8 @@ module sar_logic #(
     end
 
     // Code in use: it changes only at slots and reset-closed edges
-    assign code = test_q ? test_code_q : (searching ? trial : trim);
-    assign done = trim_valid & ~searching & ~test_q;
+    assign code = test_q ? test_code_q : ((searching | keep_trial) ? trial : trim);
+
+    assign done = done_q & ~test_q;
 
 endmodule

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Column area by block"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/gds"
+OUTPUT = ROOT / "doc/area.rst"
+LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+           / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+LOGIC = ROOT / "rtl/sar_logic.sv"
+DRAWN = ("ctia_core", "sample_hold")
+ESTIMATED = ("comparator", "skim_dac", "pixel_switch", "column_bias")
+PITCHES = (17, 50)
+
+# Footprint allowances in um. Spacings are added once to each side length, because
+# neighbours share them.
+# Contacted source or drain beside each gate, as the netlists' ad = 0.29 W
+DIFFUSION = 0.29
+# Poly past the diffusion at each end of the gate
+ENDCAP = 0.13
+# Minimum diffusion spacing
+MOS_SPACING = 0.27
+# Contact head at each end of a res_high_po, as layout/core.py draws it
+RESISTOR_HEAD = 2.2
+# Minimum spacing between res_high_po bodies
+RESISTOR_SPACING = 0.48
+# Capm spacing of 0.84 plus the met3 bottom plate's 0.14 enclosure on either side
+MIM_SPACING = 1.12
+
+# Wiring, taps, guard rings and dummies around the devices. The drawn ctia_core is 2.4 times
+# its device footprints once Cint's 20 dummy units are counted with them.
+ROUTING_FACTOR = 2.5
+# Standard cells are placed at 60 % utilization, which leaves room for taps and routing
+LOGIC_UTILIZATION = 0.6
+# Height of a sky130_fd_sc_hd row, so a cell's width is its area over it
+ROW_HEIGHT = 2.72
+
+
+def read_subcircuits(path):
+    """Device lines of every .subckt in a SPICE file, continuation lines joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1]
+            cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            cells[current].append(fields)
+    return cells
+
+
+def parameters(fields):
+    values = {}
+    for field in fields:
+        key, equal, value = field.partition("=")
+        if equal:
+            try:
+                values[key.lower()] = float(value)
+            except ValueError:
+                raise ValueError(f"{fields[0]}: {field} is not a number")
+    return values
+
+
+def copies(name, values):
+    """Physical copies of a device. The kit's mult only scales mismatch, so m counts them."""
+    count = values.get("m", values.get("mult", 1))
+    if "m" in values and "mult" in values and values["m"] != values["mult"]:
+        raise ValueError(f"{name}: m={values['m']:g} and mult={values['mult']:g} disagree")
+    if count < 1 or count != int(count):
+        raise ValueError(f"{name}: {count:g} copies")
+    return int(count)
+
+
+def size(name, values, *keys):
+    try:
+        found = [values[key] for key in keys]
+    except KeyError as missing:
+        raise ValueError(f"{name}: no {missing.args[0]}")
+    if any(value <= 0 for value in found):
+        raise ValueError(f"{name}: size not positive")
+    return found
+
+
+def device_footprint(fields):
+    """Copies, and the side lengths in um of one copy, of a kit device line; None for other lines."""
+    name = fields[0]
+    model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+    if model is None:
+        return None
+    values = parameters(fields)
+    count = copies(name, values)
+
+    # MOS, fingers sharing their inner diffusion
+    if re.match(r"sky130_fd_pr__[np]fet_", model):
+        width, length = size(name, values, "w", "l")
+        fingers = values.get("nf", 1)
+        along = fingers * (length + DIFFUSION) + DIFFUSION + MOS_SPACING
+        return count, along, width / fingers + 2 * ENDCAP + MOS_SPACING
+
+    # res_high_po, body plus heads
+    if model.startswith("sky130_fd_pr__res_high_po"):
+        width, length = size(name, values, "w", "l")
+        return count, length + 2 * RESISTOR_HEAD + RESISTOR_SPACING, width + RESISTOR_SPACING
+
+    # MIM plate
+    if model.startswith("sky130_fd_pr__cap_mim_m3_1"):
+        width, length = size(name, values, "w", "l")
+        return count, width + MIM_SPACING, length + MIM_SPACING
+
+    raise ValueError(f"{name}: no footprint rule for {model}")
+
+
+def device_area(devices):
+    """Summed footprints in um^2 of a cell's devices, their count, and the widest one's narrow side.
+
+    A block cannot be narrower than its widest device turned on its side, before any device
+    is refolded or reshaped.
+    """
+    total, count, narrowest = 0.0, 0, 0.0
+    for fields in devices:
+        found = device_footprint(fields)
+        if found is None:
+            continue
+        copies_found, along, across = found
+        total += copies_found * along * across
+        count += copies_found
+        narrowest = max(narrowest, min(along, across))
+    return total, count, narrowest
+
+
+def liberty_areas(path):
+    """Area of every cell in a Liberty file, by name."""
+    areas, cell = {}, None
+    for line in path.read_text().splitlines():
+        found = re.match(r'\s*cell\s*\(\s*"?([\w]+)"?\s*\)', line)
+        if found:
+            cell = found.group(1)
+            continue
+        found = re.match(r"\s*area\s*:\s*([\d.]+)", line)
+        if found and cell and cell not in areas:
+            areas[cell] = float(found.group(1))
+    if not areas:
+        raise ValueError(f"{path}: no cell areas")
+    return areas
+
+
+def kit_cells(devices, areas):
+    """Summed Liberty area of the standard cells placed in a subcircuit, their count and the widest."""
+    total, count, widest = 0.0, 0, 0.0
+    for fields in devices:
+        cell = next((field for field in fields if field.startswith("sky130_fd_sc_hd__")), None)
+        if cell is None:
+            continue
+        if cell not in areas:
+            raise ValueError(f"{fields[0]}: {cell} not in the Liberty file")
+        total += areas[cell]
+        count += 1
+        widest = max(widest, areas[cell] / ROW_HEIGHT)
+    return total, count, widest
+
+
+def synthesized_area(areas):
+    """Standard-cell area of the search logic after a Yosys synthesis, its cell count and the widest."""
+    # Keep the low-power isolation cells out, because abc would otherwise pick some as plain gates
+    script = (f"read_slang {LOGIC}; synth -top sar_logic -flatten; "
+              f"dfflibmap -liberty {LIBERTY} -dont_use *lpflow*; "
+              f"abc -liberty {LIBERTY} -dont_use *lpflow*; opt_clean; stat -liberty {LIBERTY}")
+
+    # Run abc with a short TMPDIR, because it can hang on a long one when TERM is unset
+    environment = dict(os.environ, TMPDIR="/tmp")
+    try:
+        result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True,
+                                env=environment, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"yosys took over 300 s on {LOGIC.name}")
+    found = re.search(r"Chip area for module '\\sar_logic': ([\d.]+)", result.stdout)
+    if result.returncode != 0 or not found:
+        raise ValueError(f"yosys failed on {LOGIC.name}: {(result.stderr or result.stdout).strip()[-300:]}")
+    used = re.findall(r"^\s*(\d+)\s+[\d.]+\s+(sky130_fd_sc_hd__\w+)$", result.stdout, re.MULTILINE)
+    if not used:
+        raise ValueError("yosys printed no cell list")
+    unknown = [cell for _, cell in used if cell not in areas]
+    if unknown:
+        raise ValueError(f"yosys used {', '.join(unknown)}, not in the Liberty file")
+    count = sum(int(number) for number, _ in used)
+    widest = max(areas[cell] / ROW_HEIGHT for _, cell in used)
+    return float(found.group(1)), count, widest
+
+
+def drawn_size(name):
+    """Width and height in um of a drawn cell's bounding box."""
+    import klayout.db as db
+
+    path = GDS / f"{name}.gds"
+    if not path.is_file():
+        raise ValueError(f"{path} is missing; run make layout first")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    if cell is None:
+        raise ValueError(f"{path} holds no cell {name}")
+    box = cell.dbbox()
+    return box.width(), box.height()
+
+
+def tables(rows, pitches):
+    """The area table and the column's height at each pitch, as reStructuredText."""
+    total = sum(row[1] for row in rows)
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Block", "     - Area (um^2)", "     - Least width (um)", "     - Source"]
+    for block, area, width, source in rows:
+        lines += [f"   * - {block}", f"     - {area:,.0f}", f"     - {width:.1f}", f"     - {source}"]
+    lines += ["   * - Column", f"     - {total:,.0f}", "     -", "     - sum", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "",
+              "   * - Pitch (um)", "     - Column height (um)", "     - Blocks wider than the pitch"]
+    for pitch in pitches:
+        wider = [block for block, _, width, _ in rows if width > pitch]
+        lines += [f"   * - {pitch}", f"     - {total / pitch:,.0f}", f"     - {', '.join(wider) or 'none'}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    rows = []
+    try:
+        schematics = {}
+        for path in sorted((ROOT / "circuits").glob("*.sp")):
+            schematics.update(read_subcircuits(path))
+        missing = [name for name in DRAWN + ESTIMATED + ("column",) if name not in schematics]
+        if missing:
+            raise ValueError(f"no subcircuit {', '.join(missing)} in circuits/")
+
+        # Take the drawn cells from their layout
+        for name in DRAWN:
+            width, height = drawn_size(name)
+            estimate, _, _ = device_area(schematics[name])
+            print(f"area: {name} drawn {width:.2f} x {height:.2f} um, "
+                  f"{width * height / estimate:.1f} times its device footprints")
+            rows.append((name, width * height, min(width, height), f"drawn layout, {width:.2f} x {height:.2f} um"))
+
+        # Estimate the other analog blocks from their devices
+        for name in ESTIMATED:
+            devices, count, narrowest = device_area(schematics[name])
+            print(f"area: {name} {count:,} devices, {devices:,.0f} um^2 before routing")
+            rows.append((name, devices * ROUTING_FACTOR, narrowest,
+                         f"schematic, {count:,} devices, x {ROUTING_FACTOR:g} for routing"))
+
+        # Synthesize the search logic and add the kit buffers
+        areas = liberty_areas(LIBERTY)
+        utilization = f"{LOGIC_UTILIZATION * 100:.0f} % utilization"
+        logic, logic_cells, logic_widest = synthesized_area(areas)
+        print(f"area: sar_logic {logic_cells} cells, {logic:,.1f} um^2 of standard cells")
+        rows.append(("search logic", logic / LOGIC_UTILIZATION, logic_widest,
+                     f"Yosys on sky130_fd_sc_hd, {logic_cells} cells at {utilization}"))
+        buffers, buffer_count, buffer_widest = kit_cells(schematics["column"], areas)
+        print(f"area: column kit buffers {buffer_count} cells, {buffers:,.1f} um^2")
+        rows.append(("kit buffers", buffers / LOGIC_UTILIZATION, buffer_widest,
+                     f"column.sp, {buffer_count} kit cells at {utilization}"))
+    except (OSError, ValueError) as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 1
+
+    # Write the tables
+    text = tables(rows, PITCHES)
+    print(text)
+    OUTPUT.write_text(".. Generated by doc/area.py from the layout and the schematics; do not edit.\n\n" + text)
+    print(f"area: wrote {OUTPUT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Tests of the column area estimate"""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import area  # noqa: E402
+
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+
+
+def line(text):
+    return text.split()
+
+
+class Footprints(unittest.TestCase):
+    def test_mos_known_footprint(self):
+        print("a 2/4 NMOS is 4.85 x 2.53 um, and m=4 makes four")
+        copies, along, across = area.device_footprint(
+            line("xt d g s b sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58"))
+        self.assertEqual(copies, 1)
+        self.assertAlmostEqual(along, 4.85, delta=1e-9)
+        self.assertAlmostEqual(across, 2.53, delta=1e-9)
+        total, count, _ = area.device_area([line("xt d g s b sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4")])
+        self.assertEqual(count, 4)
+        self.assertAlmostEqual(total, 4 * 4.85 * 2.53, delta=1e-9)
+
+    def test_fingers_share_diffusion(self):
+        print("two fingers of a 4/1 PMOS share their middle diffusion")
+        _, along, across = area.device_footprint(
+            line("xp d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2"))
+        self.assertAlmostEqual(along, 2 * 1.29 + 0.29 + 0.27, delta=1e-9)
+        self.assertAlmostEqual(across, 2 + 0.26 + 0.27, delta=1e-9)
+
+    def test_resistor_and_capacitor(self):
+        print("a 0.69/20 res_high_po with heads, and a 7 um MIM plate")
+        _, along, across = area.device_footprint(line("xr a b vss sky130_fd_pr__res_high_po w=0.69 l=20"))
+        self.assertAlmostEqual(along * across, (20 + 4.4 + 0.48) * (0.69 + 0.48), delta=1e-9)
+        _, along, across = area.device_footprint(line("xc a b sky130_fd_pr__cap_mim_m3_1 w=7 l=7"))
+        self.assertAlmostEqual(along * across, 8.12**2, delta=1e-9)
+
+    def test_other_lines(self):
+        print("wire loads are left out, and unknown kit devices and bad sizes refused")
+        self.assertIsNone(area.device_footprint(line("cwire a vss 10f")))
+        for text in ("xd a b sky130_fd_pr__diode_pw2nd_05v5 area=1",
+                     "xt d g s b sky130_fd_pr__nfet_01v8 w=2",
+                     "xt d g s b sky130_fd_pr__nfet_01v8 w=2 l=x",
+                     "xt d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=4"):
+            with self.assertRaises(ValueError, msg=text):
+                area.device_footprint(line(text))
+
+    def test_widest_device_in_either_order(self):
+        print("the widest device sets the least width in either order")
+        capacitor = line("xc a b sky130_fd_pr__cap_mim_m3_1 w=7 l=7")
+        transistor = line("xt d g s b sky130_fd_pr__nfet_01v8 w=2 l=4")
+        self.assertAlmostEqual(area.device_area([capacitor, transistor])[2], 8.12, delta=1e-9)
+        self.assertAlmostEqual(area.device_area([transistor, capacitor])[2], 8.12, delta=1e-9)
+
+
+class Circuits(unittest.TestCase):
+    def test_dac_device_count(self):
+        print("skim_dac holds 2,097 devices of 0.42/19 um among 2,119")
+        cells = area.read_subcircuits(CIRCUITS / "skim_dac.sp")
+        long = [fields for fields in cells["skim_dac"] if "l=19" in fields]
+        self.assertEqual(area.device_area(long)[1], 2097)
+        self.assertEqual(area.device_area(cells["skim_dac"])[1], 2119)
+
+    def test_continuation_lines(self):
+        print("continuation lines join their device line")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cell.sp"
+            path.write_text("* Cell\n.subckt cell a b\nxt a b b b sky130_fd_pr__nfet_01v8\n"
+                            "+ w=2 l=4\n.ends cell\n")
+            cells = area.read_subcircuits(path)
+            self.assertEqual(list(cells), ["cell"])
+            self.assertAlmostEqual(area.device_area(cells["cell"])[0], 4.85 * 2.53, delta=1e-9)
+
+
+class StandardCells(unittest.TestCase):
+    def test_liberty_areas(self):
+        print("cell areas are read from Liberty text, and an empty file refused")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.lib"
+            path.write_text('library (x) {\n cell ("sky130_fd_sc_hd__buf_2") {\n  area : 5.0048;\n'
+                            '  pin (A) { capacitance : 0.0016; }\n }\n'
+                            ' cell ("sky130_fd_sc_hd__inv_2") {\n  area : 3.7536;\n }\n}\n')
+            areas = area.liberty_areas(path)
+            self.assertEqual(areas, {"sky130_fd_sc_hd__buf_2": 5.0048, "sky130_fd_sc_hd__inv_2": 3.7536})
+            total, count, widest = area.kit_cells(
+                [line("xb a 0 0 vdd vdd y sky130_fd_sc_hd__buf_2"), line("xi a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2"),
+                 line("xctia vdd 0 a b ctia")], areas)
+            self.assertAlmostEqual(total, 8.7584, delta=1e-9)
+            self.assertEqual(count, 2)
+            self.assertAlmostEqual(widest, 1.84, delta=1e-9)
+            path.write_text("library (x) {\n}\n")
+            with self.assertRaises(ValueError):
+                area.liberty_areas(path)
+
+    def test_synthesis_report(self):
+        print("the Yosys report gives the area and the cells, and a failed run is refused")
+        report = ("      3   12.512 cells\n        2   10.008   sky130_fd_sc_hd__buf_2\n"
+                  "        1    2.504   sky130_fd_sc_hd__inv_2\n"
+                  "   Chip area for module '\\sar_logic': 12.512000\n")
+        areas = {"sky130_fd_sc_hd__buf_2": 5.0048, "sky130_fd_sc_hd__inv_2": 3.7536}
+        done = subprocess.CompletedProcess([], 0, stdout=report, stderr="")
+        with mock.patch.object(area.subprocess, "run", return_value=done):
+            self.assertEqual(area.synthesized_area(areas), (12.512, 3, 1.84))
+        failed = subprocess.CompletedProcess([], 1, stdout="", stderr="ERROR: syntax error")
+        with mock.patch.object(area.subprocess, "run", return_value=failed):
+            with self.assertRaises(ValueError):
+                area.synthesized_area(areas)
+
+
+class Tables(unittest.TestCase):
+    def test_height_and_wide_blocks(self):
+        print("1,700 um^2 is 100 um tall at 17 um, and a 20 um block is wider than 17 um only")
+        rows = [("wide", 1000.0, 20.0, "layout"), ("narrow", 700.0, 5.0, "schematic")]
+        text = area.tables(rows, (17, 50))
+        self.assertIn("   * - 17\n     - 100\n     - wide\n", text)
+        self.assertIn("   * - 50\n     - 34\n     - none\n", text)
+        self.assertIn("   * - Column\n     - 1,700\n", text)
+
+
+if __name__ == "__main__":
+    unittest.main()

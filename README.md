@@ -69,18 +69,18 @@ is Cint, a 6 x 6 array of 22.2 um MIM units at the top, of which the inner 4 x 4
 
 ## Operation
 
-The ports, the timing, the search's behaviour with bad inputs, the production test mode and
-the characteristics at each corner are in `doc/datasheet.rst`. In test mode, use a 3 us integ
-window so that code 255 stays inside the linear swing. The plan's review and the cases it
-found are in `doc/design_review.rst`, and the failures met during design in
-`doc/design_notes.rst`.
+The ports, the timing, the search's behaviour with abnormal inputs, the production test
+procedure, the real-number model and the characteristics at each corner are in
+`doc/datasheet.rst`. In test mode, use a 3 us integ window so that code 255 stays inside the
+linear swing. The plan's review and the cases it found are in `doc/design_review.rst`, and the
+failures met during design in `doc/design_notes.rst`.
 
 ## Using it
 
 You need `signoff`, the project's sign-off command, installed on the machine. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. The project also needs ngspice 45 with
-d_cosim, Icarus Verilog 13, KLayout with its Python module, Magic, Netgen and the sky130A kit.
-Set up with:
+d_cosim, Icarus Verilog 13, KLayout with its Python module, Magic, Netgen, OpenROAD with
+OpenROAD-flow-scripts (`FLOW_HOME`), Yosys and the sky130A kit. Set up with:
 
 ```
 export PDK_ROOT=/path/to/pdks    # the folder that holds sky130A
@@ -88,14 +88,19 @@ make rtl                         # compiles the search logic for ngspice's d_cos
 make layout                      # draws ctia_core and sample_hold into build/gds
 ```
 
-`make layout` runs `$PYTHON_EXE` (or python3), which must import `klayout.db`. Then
-`make column` runs the whole column at the typical corner and prints the calibrated result,
-and `make test` runs the measurement tests and `signoff run` on every configuration in
-`signoff/`: signoff/core.toml (DRC, LVS and the drawn core's INL) and signoff/pitskim.toml
-(every row of the column). `make crossed` runs every bench once at the four crossed corners,
-outside sign-off. `.ci/run` does all of this but `make crossed` from a clean clone, in about
-22 minutes on 8 cores. While the rows in `signoff/pending` stand, the verdict of
-signoff/pitskim.toml is SIGNOFF OPEN, which is not a sign-off. signoff/core.toml ends
+`make layout` runs `$PYTHON_EXE` (or python3), which must import `klayout.db`.
+
+| Command | What it does |
+|---|---|
+| `make column` | the whole column at the typical corner, with the calibrated result |
+| `make test` | the measurement tests, then `signoff run` on signoff/core.toml (DRC, LVS, the drawn core's INL) and signoff/pitskim.toml (every row of the column) |
+| `make flow` | the search logic through the OpenROAD flow, with its violations and slack |
+| `make model-sweeps` | the model's calibration of 401 pixels at every corner and for ten mismatch samples, its plot and table, and the parameter files in model/ |
+| `make crossed` | every bench once at four crossed corners, outside sign-off |
+| `make plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), area table and characteristics table |
+
+`.ci/run` builds everything from a clean clone and runs `make test`, in about CI_MINUTES minutes on
+8 cores. signoff/pending lists what is not met yet; it is empty, and both configurations end
 SIGNOFF PASS.
 
 ## Layout of the repository
@@ -104,8 +109,11 @@ SIGNOFF PASS.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the column top `column.sp` |
 | layout/ | the klayout.db script that draws ctia_core and sample_hold, and their pictures' script |
-| benches/ | ngspice decks and their measurement scripts |
+| benches/ | ngspice decks and their measurement scripts, and the model bench |
 | rtl/ | the search logic and its co-simulation wrapper |
+| model/ | the real-number model of the column and its parameters at each corner |
+| tb/ | the search logic's testbench and reset test, and the model's testbenches |
+| flow/ | the OpenROAD flow script, configuration and constraints for the search logic |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement scripts, and planted faults in `tests/faults/` |
-| doc/ | datasheet, design review, design notes and plots |
+| tests/ | tests of the measurement scripts, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | datasheet, design review, design notes, plots and their scripts |

@@ -231,8 +231,8 @@ Electrical characteristics
 --------------------------
 
 All figures below come from the ``signoff run`` of signoff/pitskim.toml and signoff/core.toml
-in CI's ``make test`` of RUN_DATE on a clean clone. tt is 1.8 V and 27 C, slow is ss,
-1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
+in CI's ``make test`` of 2026-12-20 on a clean clone of commit b44dbab. tt is 1.8 V and 27 C,
+slow is ss, 1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
 simulated. ctia_core and sample_hold are drawn, so every bench that holds them simulates their
 extracted netlists (capacitance only), and the DAC, comparator, pixel switch and bias stay on
 their schematics. The model rows compare the real-number model with that column, the logic

@@ -356,8 +356,8 @@ Model bench dead at the slow corner
    The model bench's DC deck stopped at the slow corner on a BSIM parameter check
    (Pclm negative in the iref mirror's bin), while the dac bench passed with the same devices.
    The bench ran ngspice with a start-up file of its own, without the kit's HSPICE
-   compatibility mode that signoff gives its decks. It now uses signoff's start-up folder, and
-   its figures agree with the plain decks' at every corner.
+   compatibility mode that signoff gives its decks. It now uses signoff's start-up folder and
+   runs at every corner.
 
 Trial codes ignored by the integration deck
    The model's first integration held out at 0.469 V at both trial codes, because the deck's

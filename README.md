@@ -25,38 +25,58 @@ offset for normal reading.
 ## Results
 
 Every figure below comes from `signoff run` on signoff/pitskim.toml and signoff/core.toml in
-CI's `make test` of 2026-12-20 on a clean clone, with the bench named. Corners are tt (1.8 V,
-27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). ctia_core and sample_hold are
-drawn, so every bench that holds them simulates their extracted netlists, with the DAC,
-comparator, pixel switch and bias on their schematics ("extracted core" below). The noise
-figure is an estimate from `.noise` weighted by the integration window, because ngspice has no
-periodic noise analysis.
+CI's `make test` of 2026-12-20 on a clean clone of commit b44dbab, with the bench named. Both
+configurations ended SIGNOFF PASS, and all four planted faults were caught. Corners are tt
+(1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). ctia_core and
+sample_hold are drawn, so every bench that holds them simulates their extracted netlists, with
+the DAC, comparator, pixel switch and bias on their schematics ("extracted core" below). The
+noise figure is an estimate from `.noise` weighted by the integration window, because ngspice
+has no periodic noise analysis.
 
-| Figure | Limit | Result | Netlist | Bench and runs |
+| Row | Limit | Result | Source | Bench and runs |
 |---|---|---|---|---|
-| Calibrated error, 100 kOhm pixel, typical | +/-32 mV | -7.3 mV | extracted core | column, tt |
-| Calibrated error, 100 kOhm pixel, every corner | +/-32 mV | -7.3 to -4.4 mV | extracted core | column, 3 corners |
-| Calibrated error, 80, 100 and 120 kOhm pixels | +/-32 mV | -12.2 to -0.2 mV | extracted core | column, 3 corners |
-| Calibrated error, mismatch | +/-32 mV | -16.0 to -1.2 mV | extracted core | column, tt, 10 samples x 3 pixels |
-| CTIA INL, 0.5 to 1.4 V | 0.2 % (0.1 % stretch) | 0.0180 % | extracted core | inl, 3 corners |
-| Drawn core alone, INL | 0.2 % | 0.0192 % | extracted | core (signoff/core.toml), 3 corners |
-| Dynamic range | 63 dB | 67.0 dB (fast) to 70.1 dB | extracted core | noise, 3 corners |
-| CTIA phase margin | 55 deg | 57.0 deg (fast) | extracted core | stability, 3 corners |
-| DAC DNL | 0.75 LSB | 0.30 LSB | schematic | dac, tt, 30 samples |
-| DAC reversals | 0 | 0 | schematic | dac, tt, 30 samples |
-| Column power | 200 uW | 81.1 uW | extracted core | column, tt |
-| Model against transistors | 5 mV | not built yet | | model |
-| Logic bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | not built yet | | |
-| S/H pedestal, -40 to 85 C | 2 mV | 0.71 mV (fast, -40 C) | extracted core | sample_hold, 3 corners x 3 temperatures |
-| S/H on-resistance | 50 kOhm | 17.1 kOhm (slow) | extracted core | sample_hold, 3 corners |
-| Comparator offset sigma | 2.5 mV | 1.36 mV | schematic | comparator, tt, 10 samples |
-| Test mode, held at code 255 (3 us window) | 1.4 V | 1.18 V (fast) | extracted core | test_mode, 3 corners |
+| function_tt: calibrated error, 100 kOhm, typical | +/-32 mV | -7.27 mV | extracted core | column, tt |
+| function: calibrated error, 100 kOhm | +/-32 mV | -7.27 to -4.39 mV | extracted core | column, 3 corners |
+| calibration: 80, 100 and 120 kOhm | +/-32 mV | -12.24 to -0.15 mV | extracted core | column, 3 corners x 3 pixels |
+| calibration_mismatch | +/-32 mV | -16.04 to -1.22 mV | extracted core | column, tt, 10 samples x 3 pixels |
+| inl: CTIA INL, 0.5 to 1.4 V | 0.2 % | 0.0180 % (slow) | extracted core | inl, 3 corners |
+| inl_stretch (gates nothing) | 0.1 % | 0.0180 %, met | extracted core | inl, 3 corners |
+| core_inl: drawn core alone | 0.2 % | 0.0192 % | extracted | core (signoff/core.toml), 3 corners |
+| DRC and LVS of ctia_core and sample_hold | clean, match | clean, match, no waiver | layout | signoff/core.toml |
+| dynamic_range | 63 dB | 67.04 dB (fast) to 70.15 dB | extracted core | noise, 3 corners |
+| phase_margin | 55 deg | 56.98 deg (fast) to 69.45 deg | extracted core | stability, 3 corners |
+| dac_dnl | 0.75 LSB | 0.302 LSB | schematic | dac, tt, 30 samples |
+| dac_monotonic | 0 | 0 | schematic | dac, tt, 30 samples |
+| power | 200 uW | 81.1 uW | extracted core | column, tt |
+| model: model minus transistors | +/-5 mV | -0.32 mV | model against extracted core | model, tt |
+| logic_bench: failed checks | 0 | 0 | RTL and model in Icarus | logic |
+| logic_reset: unknown outputs | 0 | 0 | RTL and model in Icarus | logic |
+| flow_violations | 0 | 0 | routed logic | flow |
+| flow_slack_slow | >= 0 ns | 0.723 ns | routed logic | flow, ss 1.60 V 100 C Liberty |
+| flow_slack_fast | >= 0 ns | 0.165 ns | routed logic | flow, ff 1.95 V -40 C Liberty |
+| model_calibration: 401 pixels, 80 to 120 kOhm | +/-32 mV | -15.08 mV (fast) to -12.12 mV | model from extracted-core block runs | model_sweep, 3 corners |
+| sample_hold_ron | 50 kOhm | 17.09 kOhm (slow) | extracted core | sample_hold, 3 corners |
+| sample_hold_pedestal | 2 mV | 0.61 mV (fast) | extracted core | sample_hold, 3 corners |
+| sample_hold_pedestal_temp | 2 mV | 0.71 mV (fast, -40 C) | extracted core | sample_hold, 3 corners x 2 temperatures |
+| sample_hold_droop | 0.5 mV | 0.274 mV (fast) | extracted core | sample_hold, 3 corners |
+| comparator_trip | +/-2.5 mV | 0.015 to 0.054 mV | schematic | comparator, 3 corners |
+| comparator_offset (sigma) | 2.5 mV | 1.36 mV | schematic | comparator, tt, 10 samples |
+| comparator_decide | 100 ns | 1.42 ns (slow) | schematic | comparator, 3 corners |
+| comparator_railed | 0 | 0 | schematic | comparator, 3 corners |
+| comparator_current | 11 uA | 6.12 uA (fast) | schematic | comparator, 3 corners |
+| dac_unit_sigma | 0.01 LSB | 0.0069 LSB | schematic | dac, tt, 30 samples |
+| test_mode_top: held at code 255, 3 us window | 1.4 V | 1.18 V (fast) | extracted core | test_mode, 3 corners |
+| test_mode_carry: code 127 to 128 | 0.25 to 1.75 LSB | 1.25 to 1.40 LSB | extracted core | test_mode, 3 corners |
+| test_mode_readback | 0 | 0 | extracted core | test_mode, 3 corners |
 
-The calibrated error is negative by design: the search keeps the largest code whose held
-output stays below vref, so the result lies up to one LSB (14.6 mV) under it. The drawn core
-passes KLayout's and Magic's DRC and LVS with no waiver. Every bench also met its rows at four
-crossed corners (slow devices at 85 C, fast ones at -40 C, and the passives against the
-transistors), in scratch runs of `make crossed` recorded in `doc/design_notes.rst`.
+The first nineteen lines are the specification's rows and checks, locked in
+signoff/pitskim.limits.toml and signoff/core.limits.toml, and the rest are the project's own. The calibrated error is negative by
+design: the search keeps the largest code whose held output stays at or below vref, so the
+result lies up to one LSB (14.6 mV) under it. Every bench also met its rows at four crossed
+corners (slow devices at 85 C, fast ones at -40 C, and the passives against the transistors),
+in scratch runs of `make crossed` recorded in `doc/design_notes.rst`; the model, logic and
+flow benches were not part of those runs. `make model-sweeps` of 2026-12-20 also met the
+model_calibration limit for ten mismatch samples at tt (worst -16.9 mV).
 
 ## Layout
 
@@ -99,7 +119,7 @@ make layout                      # draws ctia_core and sample_hold into build/gd
 | `make crossed` | every bench once at four crossed corners, outside sign-off |
 | `make plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), area table and characteristics table |
 
-`.ci/run` builds everything from a clean clone and runs `make test`, in about CI_MINUTES minutes on
+`.ci/run` builds everything from a clean clone and runs `make test`, in about 18 minutes on
 8 cores. signoff/pending lists what is not met yet; it is empty, and both configurations end
 SIGNOFF PASS.
 

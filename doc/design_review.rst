@@ -42,8 +42,12 @@ repository, which no bench repeats. The others come from the bench in the last c
      - A model with a pixel current of 0.5 V / R misses the pixel switch, the op-amp's
        tracking error and its offset, by up to 90 mV held.
      - high
-     - The model takes bit currents, vg's offset, the pixel path's resistance and the
-       effective Cint from block runs at the same corner.
+     - The model bench takes every parameter from block runs at the same corner: the eight
+       bit currents (I_BIT0 to I_BIT7), the sink at code 0 (I_ZERO), the fixed source
+       (I_FIX), the pixel switch (RON_PIXEL) and test resistor (R_TEST) at DC, then vg's
+       offset (VG_OFFSET), the effective Cint (CINT), the reset step (RESET_STEP) and the
+       pedestal line (PEDESTAL, PEDESTAL_SLOPE) from an integration at two trial codes, and
+       the comparator's offset (CMP_OFFSET).
      - model bench (model row, the model at the transistors' final code for the 100 kOhm
        pixel at tt) and model_sweep bench (model_calibration row at every corner), with tests
        of the fit in tests/test_model_fit.py

@@ -101,7 +101,8 @@ class Runner:
         """Compile a model testbench with this folder's parameters and return its output."""
         binary = self.folder / f"{name}.vvp"
         sources = [str(ROOT / source) for source in MODEL_SOURCES] + [str(ROOT / bench)]
-        command = ["iverilog", "-g2012", "-Wall", "-I", str(self.folder), "-o", str(binary)] + sources
+        command = ["iverilog", "-g2012", "-Wall", "-I", str(self.folder), "-I", str(ROOT / "model"),
+                   "-o", str(binary)] + sources
         print(f"model: iverilog {bench} as {name}", flush=True)
         compiled = subprocess.run(command, capture_output=True, text=True)
         if compiled.returncode != 0:

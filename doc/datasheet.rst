@@ -216,15 +216,16 @@ pixel's, so the held output rises with code x LSB alone and the DAC can be read 
    reset is closed, so they apply from the next window.
 2. Run integ at 3 us high and 4 us low, so that code 255 stays inside the linear swing. Discard
    the first window after each change of test or test_code.
-3. For each code, read held 0.5 us after integ falls. It is about 0.5 V + code x 2.1 mV at the
-   typical corner (test_mode bench, extracted core).
+3. For each code, read held 0.5 us after integ falls. It is about 0.50 V + code x 2.0 mV at
+   the typical corner (test_mode bench, extracted core, in the CI run of commit b44dbab named
+   under Electrical characteristics).
 4. Take the gain from codes 0 and 255 and the DNL from the steps, including the 127 to 128
    carry. The test_mode rows give the limits that the design meets.
 5. Lower test. The first window after test falls is not used for a decision, and done stays
    low in test mode.
 
-The on-chip resistor follows its corner, so code 0 holds at 0.43 V at the slow corner and
-0.61 V at the fast one (test_mode bench). Trim the blind pixel's supply to place code 0 near
+The on-chip resistor follows its corner, so code 0 holds at 0.435 V at the slow corner and
+0.609 V at the fast one, with 1.80 and 2.24 mV a code (the same test_mode runs). Trim the blind pixel's supply to place code 0 near
 0.5 V.
 
 Electrical characteristics
@@ -466,9 +467,9 @@ toggling, and counts unknown outputs.
 
 flow/run.sh takes the logic through the kit's OpenROAD flow on sky130hd (``make flow``), with
 the clock at 1 MHz and the port budgets of the column's timing in flow/constraint.sdc, and
-times the routed block with a 5 % derate at each end. In the run of ``make flow`` of
-2026-12-20 the routed block held 328 standard cells (2,798 um^2) on a die of 6,108 um^2, and
-the characteristics table gives its violations and slack from CI. The least slack at the fast
+times the routed block with a 5 % derate at each end. In the flow bench of the CI run
+of commit b44dbab the routed block held 328 standard cells (2,798 um^2) on a die of
+6,108 um^2, and the characteristics table gives its violations and slack. The least slack at the fast
 Liberty is the removal check of rst_n, whose release the constraints place anywhere up to
 0.5 us after a clk rise. The SDC gives every input the bench's 5 ns edges, which exceed the
 cells' 1.5 ns transition limit at each input's first cell (14 pins). The flow rows do not
@@ -523,7 +524,9 @@ device in an estimated block. Regenerate the table with ``make area``.
 
 .. include:: area.rst
 
-The column height is the summed area over the pitch, so it assumes that every block is
+The table and the figures below come from ``make area`` of 2026-12-20 (drawn cells from the
+layout, the rest estimated from the schematics). The column height is the summed area over the
+pitch, so it assumes that every block is
 redrawn to the column's width with its area unchanged. As drawn, ctia_core (184.83 um wide)
 fits neither pitch, and sample_hold (45.90 um at its narrowest) fits only 50 um. At 17 um the
 MIM plates must be reshaped as well, because Cint's 22.2 um units, the 42 um Miller capacitor

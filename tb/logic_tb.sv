@@ -421,15 +421,11 @@ module logic_tb;
     // Trim the 120 kOhm pixel, then enter test mode from the third trial of the 100 kOhm pixel.
     // The first window after test is run on a shorted pixel, so a search that used it would
     // clear its MSB.
-    task automatic test_mid_search;
-        const logic [7:0] test_codes[2] = '{8'h3c, 8'ha5};
-        logic [7:0] first_code;
-        bit seen;
-        begin_case("test_mid_search", "test high mid-search for four windows, then a new search, 100 kOhm pixel");
+    // Trim the 120 kOhm pixel, then run three windows of a search for another
+    task automatic retrim_three_windows(input real resistance, input string interruption, output bit seen);
         reset_column;
         search_pixel(PIXEL_HIGH, ideal_high, "120 kOhm");
-        r_pixel = PIXEL_NOMINAL;
-        test_code = test_codes[0];
+        r_pixel = resistance;
         raise_cal_in_gap(seen);
         if (seen) begin
             wait_done(1'b0, 2, seen);
@@ -437,8 +433,17 @@ module logic_tb;
         end
         if (seen) begin
             wait_windows(3, seen);
-            check(seen, "integ stopped before test");
+            check(seen, $sformatf("integ stopped before %s", interruption));
         end
+    endtask
+
+    task automatic test_mid_search;
+        const logic [7:0] test_codes[2] = '{8'h3c, 8'ha5};
+        logic [7:0] first_code;
+        bit seen;
+        begin_case("test_mid_search", "test high mid-search for four windows, then a new search, 100 kOhm pixel");
+        test_code = test_codes[0];
+        retrim_three_windows(PIXEL_NOMINAL, "test", seen);
         if (seen) begin
             wait_integ(1'b1, seen);
             #9750;
@@ -501,18 +506,7 @@ module logic_tb;
         bit seen;
         bit was_done;
         logic [7:0] stuck_code;
-        reset_column;
-        search_pixel(PIXEL_HIGH, ideal_high, "120 kOhm");
-        r_pixel = PIXEL_LOW;
-        raise_cal_in_gap(seen);
-        if (seen) begin
-            wait_done(1'b0, 2, seen);
-            check(seen, "done never fell, so no search started");
-        end
-        if (seen) begin
-            wait_windows(3, seen);
-            check(seen, "integ stopped before the stall");
-        end
+        retrim_three_windows(PIXEL_LOW, "the stall", seen);
 
         // Stall from the next window or gap and wait for the watchdog
         if (seen) begin

@@ -30,8 +30,11 @@ vblind_src blind_s 0 1.0
 rblind blind_s vg 100k
 
 * Join amp and out as the ctia wrapper does, and load out with the S/H
-xctia vdd 0 vcm vg out out rst_sw ibias ctia_core
-xsh vdd 0 out held smp_sw sample_hold
+* Tie the through nets of the lane to ground
+xctia vdd 0 vcm vg out out rst_sw ibias
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ctia_core
+xsh vdd 0 out held smp_sw vcm ibias rst_sw
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sample_hold
 
 * Stand in for the preamplifier's 20/2 um input gate on held
 cheld held 0 0.2p

@@ -61,7 +61,10 @@ bfixon fixlevel 0 v = {vdd} * v(fixsel)
 rfixon fixlevel fixin 1k
 xbufferfix fixin 0 0 vdd vdd fixon sky130_fd_sc_hd__buf_2
 
-xdac vdd 0 iref vg ibias fixon d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 skim_dac
+* Hold the pixel line that passes the DAC at its DC level
+vpix pix 0 0.5
+
+xdac vdd 0 iref vg ibias fixon d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
 
 .control
 * Measure the fixed source at code 0, on and off

@@ -22,11 +22,15 @@ vblind_src blind_s 0 1.0
 rblind_px blind_s blind 100k
 
 * Analog column as column.sp places it, without the search logic
-xctia vdd 0 vcm blind out rst_sw bias_ctia ctia
-xsh vdd 0 out held smp_sw sample_hold
+xctia vdd 0 vcm blind out rst_sw bias_ctia
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 ctia
+xsh vdd 0 out held smp_sw vcm bias_ctia rst_sw
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 sample_hold
 xcmp vdd 0 held vref cmp_clk_sw bias_cmp cmp_out comparator
 xdac vdd 0 iref blind bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
-+ db0 db1 db2 db3 db4 db5 db6 db7 skim_dac
++ db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
 xpix vdd 0 pix blind pix_sw test_sw pixel_switch
 xbias vdd 0 bias_dac bias_ctia bias_cmp column_bias
 cw_vg blind 0 60f

@@ -17,7 +17,9 @@ vsmpa smpa 0 pwl(0 {vdd} 20n {vdd} 25n 0)
 xsmpbuf smpa vss vss vdd vdd smp sky130_fd_sc_hd__buf_2
 
 * Device under test
-xdut vdd vss in held smp sample_hold
+* Tie the through nets to vss
+xdut vdd vss in held smp vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss sample_hold
 
 * Comparator load, held in reset
 vclka clka 0 0

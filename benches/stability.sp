@@ -55,7 +55,7 @@ xid7 high 0 0 vdd vdd db7 sky130_fd_sc_hd__inv_2
 * Place the bias, the DAC, the pixel on its 2 pF line and the blind pixel
 xbias vdd 0 bias_dac bias_ctia bias_cmp column_bias
 xdac vdd 0 iref vg bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
-+ db0 db1 db2 db3 db4 db5 db6 db7 skim_dac
++ db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
 xpix vdd 0 pix vg pix_sw test_sw pixel_switch
 rbolo pix 0 100k
 cline pix 0 2p
@@ -66,7 +66,9 @@ rblind blind_s vg 100k
 * vprobe drives out from amp and iprobe injects into amp, one at a time. With Tv = -v(amp)/v(out)
 * and Ti = (1 + i(vprobe))/(-i(vprobe)), the loop gain is (Tv Ti - 1)/(Tv + Ti + 2), which holds
 * with loads on both sides of the break.
-xctia vdd 0 vcm vg out amp rst_sw bias_ctia ctia_core
+xctia vdd 0 vcm vg out amp rst_sw bias_ctia
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 ctia_core
 vprobe out amp dc 0 ac {probe_v}
 iprobe 0 amp dc 0 ac {probe_i}
 
@@ -75,7 +77,9 @@ lservo out servo 1e16
 vservo servo vg dc {vset}
 
 * Load out with the S/H and the comparator, which stays in reset
-xsh vdd 0 out held smp_sw sample_hold
+xsh vdd 0 out held smp_sw vcm bias_ctia rst_sw
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 sample_hold
 xcmp vdd 0 held vref cmp_clk bias_cmp cmp_out comparator
 cheld held 0 0.1p
 cdone cmp_out 0 5f

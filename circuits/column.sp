@@ -8,11 +8,15 @@
 
 * analog core
 * The blind pixel line is the virtual ground net itself.
-xctia vdd vss vcm blind out rst_sw bias_ctia ctia
-xsh vdd vss out held smp_sw sample_hold
+xctia vdd vss vcm blind out rst_sw bias_ctia
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 ctia
+xsh vdd vss out held smp_sw vcm bias_ctia rst_sw
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 sample_hold
 xcmp vdd vss held vref cmp_clk_sw bias_cmp cmp_out comparator
 xdac vdd vss iref blind bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
-+ db0 db1 db2 db3 db4 db5 db6 db7 skim_dac
++ db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
 xpix vdd vss pix blind pix_sw test_sw pixel_switch
 xbias vdd vss bias_dac bias_ctia bias_cmp column_bias
 

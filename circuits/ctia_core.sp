@@ -2,6 +2,8 @@
 
 * Keep the op-amp output (amp) apart from out, so that a testbench can break the loop there
 .subckt ctia_core vdd vss vcm vg out amp rst ibias
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7
 
 * Mirror the bias: diode 1.5 uA, tail 6 x (9 uA), output load 12 x (18 uA)
 * W/L 4 keeps Vdsat near 0.1 V for an output of 1.4 V on 1.71 V. L is 3 because the gate

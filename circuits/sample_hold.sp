@@ -1,6 +1,8 @@
 * Sample-and-hold
 
-.subckt sample_hold vdd vss in held smp
+.subckt sample_hold vdd vss in held smp vcm ibias rst
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7
 
 * Invert smp for the PMOS switch and the NMOS dummy
 xinvn smpb smp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

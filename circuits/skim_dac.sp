@@ -1,6 +1,6 @@
 * Skimming DAC
 
-.subckt skim_dac vdd vss iref vg ibias fixon d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
+.subckt skim_dac vdd vss iref vg ibias fixon d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 pix
 
 * Take iref into a three-high diode stack
 * One three-high copy carries about 2 % more than two six-high units in this kit, so 63 copies

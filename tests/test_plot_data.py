@@ -1,7 +1,6 @@
 """Tests of the measurements behind the datasheet plots"""
 
 import contextlib
-import importlib.util
 import io
 import math
 import os
@@ -147,7 +146,6 @@ class RunFiles(unittest.TestCase):
             with self.assertRaises(OSError):
                 plots.read_loop_gain(Path(folder) / "loop_gain_int_low.txt")
 
-    @unittest.skipUnless(importlib.util.find_spec("matplotlib"), "matplotlib is not installed")
     def test_missing_run_fails_without_a_plot(self):
         print("a missing run folder fails with its command and writes no plot")
         saved = plots.ROOT

@@ -23,7 +23,7 @@ xswp in smpb held vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 xdmn held smpb held vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdmp held smpt held vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Hold capacitor, 1 pF
-xhold held vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Hold capacitor, 1 pF, narrowed to fit the 34 um column with the former 22.4 um square's value
+xhold held vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=27.26
 
 .ends sample_hold

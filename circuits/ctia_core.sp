@@ -34,28 +34,23 @@ xr4 s4 vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 xn6 amp n2 s6 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xr6 s6 vss vss sky130_fd_pr__res_high_po w=0.69 l=20 m=4 mult=4
 
-* Compensate, 3.5 pF with 18 kOhm for a left half-plane zero
-* Rz is 18 kOhm because the degeneration lowers the second stage's gm.
-xrz n2 nz vss sky130_fd_pr__res_high_po w=0.69 l=38
-xcc nz amp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+* Compensate, 4.26 pF with 20 kOhm for a left half-plane zero
+* Cc was 3.5 pF with 18 kOhm, which left 57 degrees in reset at the fast corner once drawn:
+* the low cap corner raises the unity-gain frequency and the low res corner lifts the zero.
+* The plate is as wide as the column allows. Rz is two pieces so that it fits the column.
+xrza n2 nzm vss sky130_fd_pr__res_high_po w=0.69 l=21
+xrzb nzm nz vss sky130_fd_pr__res_high_po w=0.69 l=21
+xcc nz amp sky130_fd_pr__cap_mim_m3_1 w=20.4 l=103.48
 
-* Integrate on 16 x 1 pF units, bottom plates (c1) on out
-xcint0 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint1 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint2 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint3 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint4 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint5 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint6 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint7 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint8 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint9 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint10 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint11 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint12 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint13 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint14 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcint15 vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Integrate on 8 x 2 pF units, bottom plates (c1) on out
+xcint0 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint1 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint2 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint3 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint4 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint5 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint6 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
+xcint7 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
 
 * Reset out to vg
 * One minimum-length NMOS is enough because vg stays near 0.5 V at every corner.

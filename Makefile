@@ -45,9 +45,10 @@ model-sweeps: rtl layout
 flow:
 	flow/run.sh
 
-# Draws ctia_core and sample_hold into build/gds
+# Draws the cells into build/gds, and merges the DAC's extraction that the benches simulate
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/dac_netlist.py build/gds/skim_dac.gds build/merged/skim_dac.spice
 
 layout-plots: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds doc

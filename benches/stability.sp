@@ -105,7 +105,10 @@ let ugf_reset = 0
 let a0_low = 0
 let a0_high = 0
 
-foreach case 1 2 3
+* Take reset first: its unity-gain loop puts vg at vcm plus the op-amp's own offset, which the
+* integration cases must then reproduce
+let vg_ref = 0
+foreach case 3 1 2
 
   * Set the case: integration at out 0.5 V, at out 1.4 V, then reset
   if $case = 1
@@ -137,12 +140,21 @@ foreach case 1 2 3
   op
   let vg_op = v(vg)
   let out_op = v(out)
-  let vg_error_mv = (v(vg) - v(vcm))*1e3
-  let out_error_mv = (v(out) - v(vcm) - vset_now)*1e3
+  let out_error_mv = (v(out) - v(vg) - vset_now)*1e3
   let headroom = v(vdd) - v(xctia.tail)
   echo "vg_$name = $&vg_op"
   echo "out_$name = $&out_op"
-  if abs(vg_error_mv) > 1 or abs(out_error_mv) > 1
+
+  * Allow a mismatch sample's offset in reset, up to 5 sigma, and hold the others to it
+  if $case = 3
+    let vg_ref = v(vg)
+    let vg_error_mv = (v(vg) - v(vcm))*1e3
+    let vg_limit_mv = 5
+  else
+    let vg_error_mv = (v(vg) - vg_ref)*1e3
+    let vg_limit_mv = 1
+  end
+  if abs(vg_error_mv) > vg_limit_mv or abs(out_error_mv) > 1
     echo "$name: operating point off by $&vg_error_mv mV at vg and $&out_error_mv mV at out"
     let op_ok = 0
   end

@@ -11,10 +11,6 @@ xdiode0 iref iref diode_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=63 mult=63 a
 xdiode1 diode_1 iref diode_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=63 mult=63 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdiode2 diode_2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=63 mult=63 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Estimate the wire loads
-cwire_iref iref vss 100f
-cwire_vg vg vss 20f
-
 * Build bit k from 2^k unit cells
 * A unit is six 0.42/19 devices in series (gm/I 10 /V, sigma 0.7 %). L stays below 19.5 um
 * because the kit's ss nfet_01v8 fails to converge there. Copies made with m share one mismatch
@@ -116,6 +112,9 @@ xenable pgate fixon nref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * Mirror it into vg
 * Each 236 kOhm res_high_po drops 0.35 V and halves the pair's noise at vg. The 20/10 lvt
 * devices leave the reference sink 0.4 V at the slow corner.
+* Each is drawn as 18 segments of 27.78 um joined in met1. Magic extracts them as
+* res_high_po_0p69, 253 kOhm at 1 V against 230 kOhm for this model (246 kOhm of it is the
+* other model, 7 kOhm the 17 extra heads).
 xrdiode vdd sdiode vss sky130_fd_pr__res_high_po w=0.69 l=500
 xrfixed vdd sfixed vss sky130_fd_pr__res_high_po w=0.69 l=500
 xpdiode pgate pgate sdiode vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -123,5 +122,9 @@ xfixed vg pgate sfixed vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 p
 
 * Pull the source off while fixon is low (1/0.5, gate load only)
 xpullup pgate fixon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Dummy gates at the ends of every row of the array, in its spare places and beside its
+* substrate ties, on the iref poly with source and drain at vss
+xbitdummy vss iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=147 mult=147 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends skim_dac

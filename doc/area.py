@@ -13,9 +13,10 @@ OUTPUT = ROOT / "doc/area.rst"
 LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
            / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 LOGIC = ROOT / "rtl/sar_logic.sv"
-DRAWN = ("ctia_core", "sample_hold")
-ESTIMATED = ("comparator", "skim_dac", "pixel_switch", "column_bias")
-PITCHES = (17, 50)
+DRAWN = ("skim_dac", "ctia_core", "sample_hold")
+ESTIMATED = ("pixel_switch", "comparator", "column_bias")
+ORDER = ("skim_dac", "pixel_switch", "ctia_core", "sample_hold", "comparator", "column_bias", "logic")
+WIDTH = 34.0
 
 # Footprint allowances in um. Spacings are added once to each side length, because
 # neighbours share them.
@@ -32,11 +33,11 @@ RESISTOR_SPACING = 0.48
 # Capm spacing of 0.84 plus the met3 bottom plate's 0.14 enclosure on either side
 MIM_SPACING = 1.12
 
-# Wiring, taps, guard rings and dummies around the devices. The drawn ctia_core is 2.4 times
-# its device footprints once Cint's 20 dummy units are counted with them.
+# Wiring, taps, guard rings and dummies around the devices of a block not drawn yet
 ROUTING_FACTOR = 2.5
-# Standard cells are placed at 60 % utilization, which leaves room for taps and routing
-LOGIC_UTILIZATION = 0.6
+# The flow places the logic and its drivers at 40 % utilization in a die beside the lane
+LOGIC_UTILIZATION = 0.4
+LOGIC_WIDTH = 28.0
 # Height of a sky130_fd_sc_hd row, so a cell's width is its area over it
 ROW_HEIGHT = 2.72
 
@@ -219,20 +220,21 @@ def drawn_size(name):
     return box.width(), box.height()
 
 
-def tables(rows, pitches):
-    """The area table and the column's height at each pitch, as reStructuredText."""
-    total = sum(row[1] for row in rows)
+def tables(rows, width):
+    """The floorplan table at one column width and the column's height, as reStructuredText.
+
+    Each row is (block, least width, height, source); a block whose least width exceeds the
+    column's is named below the table.
+    """
+    total = sum(row[2] for row in rows)
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Block", "     - Area (um^2)", "     - Least width (um)", "     - Source"]
-    for block, area, width, source in rows:
-        lines += [f"   * - {block}", f"     - {area:,.0f}", f"     - {width:.1f}", f"     - {source}"]
-    lines += ["   * - Column", f"     - {total:,.0f}", "     -", "     - sum", ""]
-    lines += [".. list-table::", "   :header-rows: 1", "",
-              "   * - Pitch (um)", "     - Column height (um)", "     - Blocks wider than the pitch"]
-    for pitch in pitches:
-        wider = [block for block, _, width, _ in rows if width > pitch]
-        lines += [f"   * - {pitch}", f"     - {total / pitch:,.0f}", f"     - {', '.join(wider) or 'none'}"]
-    return "\n".join(lines) + "\n"
+             "   * - Block, from the array edge", "     - Height (um)", "     - Area (um^2)", "     - Source"]
+    for block, _, height, source in rows:
+        lines += [f"   * - {block}", f"     - {height:,.1f}", f"     - {height * width:,.0f}", f"     - {source}"]
+    lines += [f"   * - Column, {width:g} um wide", f"     - {total:,.1f}", f"     - {total * width:,.0f}", "     - sum", ""]
+    wider = [block for block, least, _, _ in rows if least > width]
+    lines += [f"Blocks that cannot fit {width:g} um as drawn or sized: {', '.join(wider) or 'none'}."]
+    return "\n".join(lines) + "\n", total
 
 
 def main():
@@ -244,40 +246,42 @@ def main():
         missing = [name for name in DRAWN + ESTIMATED + ("column",) if name not in schematics]
         if missing:
             raise ValueError(f"no subcircuit {', '.join(missing)} in circuits/")
-
-        # Take the drawn cells from their layout
-        for name in DRAWN:
-            width, height = drawn_size(name)
-            estimate, _, _ = device_area(schematics[name])
-            print(f"area: {name} drawn {width:.2f} x {height:.2f} um, "
-                  f"{width * height / estimate:.1f} times its device footprints")
-            rows.append((name, width * height, min(width, height), f"drawn layout, {width:.2f} x {height:.2f} um"))
-
-        # Estimate the other analog blocks from their devices
-        for name in ESTIMATED:
-            devices, count, narrowest = device_area(schematics[name])
-            print(f"area: {name} {count:,} devices, {devices:,.0f} um^2 before routing")
-            rows.append((name, devices * ROUTING_FACTOR, narrowest,
-                         f"schematic, {count:,} devices, x {ROUTING_FACTOR:g} for routing"))
-
-        # Synthesize the search logic and add the kit buffers
         areas = liberty_areas(LIBERTY)
-        utilization = f"{LOGIC_UTILIZATION * 100:.0f} % utilization"
-        logic, logic_cells, logic_widest = synthesized_area(areas)
-        print(f"area: sar_logic {logic_cells} cells, {logic:,.1f} um^2 of standard cells")
-        rows.append(("search logic", logic / LOGIC_UTILIZATION, logic_widest,
-                     f"Yosys on sky130_fd_sc_hd, {logic_cells} cells at {utilization}"))
-        buffers, buffer_count, buffer_widest = kit_cells(schematics["column"], areas)
-        print(f"area: column kit buffers {buffer_count} cells, {buffers:,.1f} um^2")
-        rows.append(("kit buffers", buffers / LOGIC_UTILIZATION, buffer_widest,
-                     f"column.sp, {buffer_count} kit cells at {utilization}"))
+
+        for name in ORDER:
+            # Take a drawn cell from its layout
+            if name in DRAWN:
+                width, height = drawn_size(name)
+                estimate, _, _ = device_area(schematics[name])
+                print(f"area: {name} drawn {width:.2f} x {height:.2f} um, "
+                      f"{width * height / estimate:.1f} times its device footprints")
+                rows.append((name, width, height, f"drawn layout, {width:.2f} x {height:.2f} um"))
+
+            # Estimate an analog block from its devices
+            elif name in ESTIMATED:
+                devices, count, narrowest = device_area(schematics[name])
+                print(f"area: {name} {count:,} devices, {devices:,.0f} um^2 before routing")
+                rows.append((name, narrowest, devices * ROUTING_FACTOR / WIDTH,
+                             f"estimate, {count:,} devices x {ROUTING_FACTOR:g} for routing"))
+
+            # Synthesize the search logic, add the kit buffers, and place both in the logic die
+            else:
+                logic, logic_cells, logic_widest = synthesized_area(areas)
+                buffers, buffer_count, buffer_widest = kit_cells(schematics["column"], areas)
+                print(f"area: sar_logic {logic_cells} cells, {logic:,.1f} um^2; "
+                      f"kit buffers {buffer_count} cells, {buffers:,.1f} um^2")
+                height = (logic + buffers) / LOGIC_UTILIZATION / LOGIC_WIDTH
+                rows.append(("search logic and drivers", max(logic_widest, buffer_widest), height,
+                             f"estimate, {logic_cells + buffer_count} cells at "
+                             f"{LOGIC_UTILIZATION * 100:.0f} % in a {LOGIC_WIDTH:g} um die"))
     except (OSError, ValueError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
 
-    # Write the tables
-    text = tables(rows, PITCHES)
+    # Write the table
+    text, total = tables(rows, WIDTH)
     print(text)
+    print(f"area: column {total:,.1f} um tall at {WIDTH:g} um")
     OUTPUT.write_text(".. Generated by doc/area.py from the layout and the schematics; do not edit.\n\n" + text)
     print(f"area: wrote {OUTPUT.relative_to(ROOT)}")
     return 0

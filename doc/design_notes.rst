@@ -74,6 +74,19 @@ Phase margin of the extracted core
    margin is 2 degrees in the reset case at the fast corner, and the integration cases keep
    64.6 degrees or more.
 
+Phase margin of 60 degrees in every case
+   The plan budgets 60 degrees, and the extracted core kept 57.0 in reset at the fast corner.
+   Scratch runs of the stability bench on schematic variants, reset case at the fast corner,
+   started from 60.7 degrees: Rz of 45, 52 and 60 um of res_high_po gave 63.7, 64.0 and 59.2,
+   and a second stage of five or six load copies gave 63.9 and 65.6 for 4.5 and 9 uA more.
+   Rz alone trades one corner against the other, because the fast corner's low cap raises the
+   unity-gain frequency while its low res lifts the zero, and the slow corner does the
+   reverse. A 44 um Cc with Rz 45 left the slow corner at 64.2. Cc of 4.26 pF with 20 kOhm
+   gives 78.3, 71.3 and 71.9 degrees on the schematic and 74.7, 71.8 and 67.9 on the redrawn
+   extraction at tt, slow and fast (stability bench, scratch configuration with ctia_core
+   extracted). vg is now 1.3 mV from its final value 1.5 us after the reset closes at the slow
+   corner, against 26 uV before, and within 3 uV at 3 us, which is the earliest next window.
+
 Column bias
 -----------
 
@@ -189,6 +202,51 @@ S/H droop from in
 Clock ramp mistyped in the S/H bench
    The S/H bench's clock ramp was once written as 5 ps instead of 5 ns. The kit buffer's
    output edge changed and moved the pedestal by 0.3 mV. The ramp is 5 ns again.
+
+Column at pitch
+---------------
+
+These failures were met while redrawing ctia_core and sample_hold to the column's 34 um width
+(layout/ctia_core.py and layout/sample_hold.py) and drawing skim_dac for the first time.
+
+Plates kept from the rails
+   KLayout's capm.2b_a rule keeps met3 that is not part of a plate 1.2 um from the capm, so
+   the rails on met3 set Cint's capm between x = 3.4 and 23.8 um. Cint is eight 20.4 x
+   48.465 um units, equal to the former sixteen 22.2 um squares within 0.01 %.
+
+Via under a plate
+   Magic's capm.8 rule forbids via2 under a capm. amp now joins Cc's bottom plate in a margin
+   above the capm.
+
+Reset line beside the CTIA's bias line
+   rst first ran beside ibias for 90 um from the bottom edge of ctia_core, coupled 9 fF into
+   the bias line, and its edge tripled the INL from 0.016 to 0.041 % (inl bench, scratch run).
+   Stripping the extracted capacitances in groups found it. rst now leaves its pin at once
+   and climbs at x = 4.45 um, with a vss track in its place beside ibias, and the INL is
+   0.018 % again. In sample_hold the two still run 0.5 um apart for 40.5 um (3.1 fF), which
+   raises core_inl from 0.020 to 0.035 % (scratch run, both cells extracted).
+
+Implant gaps between single-finger devices
+   The first drawing of the new sample_hold gave each device its own implant and
+   low-threshold boxes, and KLayout flagged the narrow gaps between neighbours (nsdm.1,
+   psdm.1, lvtn.2 and npc.2, 8 errors). Each row now gets one implant box, the switch and
+   dummy pairs one lvtn box, and the gate contacts one npc strip a row.
+
+Gate stubs of the antiphase dummy
+   The S/H switch and its dummy take opposite clocks. With each NMOS above its PMOS, the
+   dummy column's two gate stubs overlapped on their way to the smpt and smpb lines. The
+   dummy PMOS's gate contact now sits beside its drain.
+
+Hold capacitor at pitch
+   The 22.4 um square hold capacitor does not fit between the rails and the lane. It is now
+   18.4 x 27.26 um, which gives the same 1.02 pF at tt with the kit's perimeter term.
+
+Phase margin withheld in a mismatch sample
+   The stability bench withheld pm_deg unless vg was within 1 mV of vcm in every case, and
+   the op-amp's own offset (0.54 mV sigma at the fast corner) broke that in 2 of 6 mismatch
+   samples in scratch runs, so the row read as not measured. Reset now runs first, its vg
+   (vcm plus the offset) must lie within 5 mV of vcm, and the integration cases must
+   reproduce it within 1 mV, with out - vg within 1 mV of the servo's setting.
 
 Comparator
 ----------

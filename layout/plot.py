@@ -1,22 +1,32 @@
-# Core layout pictures
+# Column layout pictures
 
 import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 # Layer properties from the kit, so that the colours are the usual ones
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
+# Drawn cells from the array edge, with the gap an undrawn block leaves below each (um)
+COLUMN = (("skim_dac", 20.0), ("ctia_core", 0.0), ("sample_hold", 0.0))
+PIECE = 300.0
+GAP = 12.0
 
-def plot(gds, png, pixels):
+
+def render(layout, png, pixels, box=None):
+    """Save a picture of the layout's top cell, or of a window of it, pixels along its longer side."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(gds), str(PROPERTIES), True)
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.load_layer_props(str(PROPERTIES))
+    view.select_cell(view.cellview(index).layout().top_cell().cell_index(), index)
     view.max_hier()
 
     # Hide implants, cuts and markers
@@ -27,14 +37,56 @@ def plot(gds, png, pixels):
         view.set_layer_properties(walker, node)
         walker.next()
 
-    view.zoom_fit()
+    if box:
+        view.zoom_box(box)
+    else:
+        view.zoom_fit()
     box = view.box()
     scale = pixels / max(box.width(), box.height())
     view.save_image(str(png), round(box.width() * scale), round(box.height() * scale))
     print(f"{png}: {png.stat().st_size // 1024} KB")
 
 
+def column(folder):
+    """The drawn cells in column order, cut into pieces that stand side by side, array edge first."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    stack = layout.create_cell("stack")
+    top = 0.0
+    for name, gap in COLUMN:
+        source = db.Layout()
+        source.read(str(folder / f"{name}.gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        height = cell.dbbox().height()
+        stack.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, top - height)))
+        top -= height + gap
+    stack.flatten(True)
+
+    # Cut the stack into pieces and set them side by side
+    picture = layout.create_cell("column")
+    pieces = int(-top // PIECE) + 1
+    for k in range(pieces):
+        window = db.DBox(0, -(k + 1) * PIECE, 34.0, -k * PIECE)
+        piece = layout.clip(stack.cell_index(), window)
+        offset = db.DTrans(k * (34.0 + GAP), (k + 1) * PIECE)
+        picture.insert(db.DCellInstArray(piece, offset))
+    layout.delete_cell(stack.cell_index())
+    picture.flatten(True)
+    return layout
+
+
+def cell(folder, name):
+    layout = db.Layout()
+    layout.read(str(folder / f"{name}.gds"))
+    return layout
+
+
 if __name__ == "__main__":
     gds_folder, png_folder = Path(sys.argv[1]), Path(sys.argv[2])
-    for name, pixels in (("ctia_core", 900), ("sample_hold", 700)):
-        plot(gds_folder / f"{name}.gds", png_folder / f"layout_{name}.png", pixels)
+    render(column(gds_folder), png_folder / "layout_column.png", 1000)
+    render(cell(gds_folder, "sample_hold"), png_folder / "layout_sample_hold.png", 600)
+    render(cell(gds_folder, "skim_dac"), png_folder / "layout_skim_dac_switches.png", 700,
+           db.DBox(0, 0, 34.0, 60.0))
+    render(cell(gds_folder, "ctia_core"), png_folder / "layout_ctia_core_amplifier.png", 700,
+           db.DBox(0, 0, 34.0, 120.0))

@@ -118,12 +118,20 @@ class StandardCells(unittest.TestCase):
 
 class Tables(unittest.TestCase):
     def test_height_and_wide_blocks(self):
-        print("1,700 um^2 is 100 um tall at 17 um, and a 20 um block is wider than 17 um only")
-        rows = [("wide", 1000.0, 20.0, "layout"), ("narrow", 700.0, 5.0, "schematic")]
-        text = area.tables(rows, (17, 50))
-        self.assertIn("   * - 17\n     - 100\n     - wide\n", text)
-        self.assertIn("   * - 50\n     - 34\n     - none\n", text)
-        self.assertIn("   * - Column\n     - 1,700\n", text)
+        print("a 34 x 100 um cell and a 50 um one stack to 150 um, and a 40 um device cannot fit")
+        rows = [("drawn", 34.0, 100.0, "layout"), ("estimated", 40.0, 50.0, "schematic")]
+        text, total = area.tables(rows, 34.0)
+        self.assertAlmostEqual(total, 150.0, delta=1e-9)
+        self.assertIn("   * - drawn\n     - 100.0\n     - 3,400\n", text)
+        self.assertIn("   * - Column, 34 um wide\n     - 150.0\n     - 5,100\n", text)
+        self.assertIn("cannot fit 34 um as drawn or sized: estimated.", text)
+
+    def test_wide_block_in_either_order(self):
+        print("the block wider than the column is named in either order")
+        rows = [("narrow", 30.0, 10.0, "a"), ("wide", 36.0, 10.0, "b")]
+        for ordered in (rows, rows[::-1]):
+            text, _ = area.tables(ordered, 34.0)
+            self.assertIn("as drawn or sized: wide.", text)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,142 @@
+Floorplan
+=========
+
+The column is 34 um wide, two pitches of a 17 um array read out at both ends, and its blocks
+stack along it. Every cell is drawn exactly 34 um wide, with its supply rails on both long
+edges and its through nets on fixed tracks, so that cells abut along the column and columns
+abut side by side. The column's height is the figure to keep small.
+
+Order and height
+----------------
+
+From the array edge, the blocks follow each other as in the table. vg stays short because the
+DAC's steering switches, the pixel switch and the CTIA input meet at one place, and out, held
+and the clocks stay on the far side of the CTIA from vg. The heights of drawn cells come from
+their layout, and the others are estimates from their schematics (device footprints times 2.5
+for routing, and the logic's standard cells at the flow's 40 % utilization in a 28 um die).
+Regenerate the table with ``make area``.
+
+.. include:: area.rst
+
+DAC_PLACEMENT
+
+Supply rails
+------------
+
+Both rails run the full height of every cell on met3, mirrored about the column's centre line,
+so that the vss rails of neighbouring columns meet at their common edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Layer
+     - x (um)
+   * - vss
+     - met3
+     - 0.00 to 0.80 and 33.20 to 34.00
+   * - vdd
+     - met3
+     - 1.20 to 2.00 and 32.00 to 32.80
+
+Devices, plates and each cell's own routing stay between x = 2.40 and 24.00 um.
+
+Through-net lane
+----------------
+
+Twenty-one nets run from the logic and the bias at the bottom of the column to the pixel switch
+and the DAC at the top, past the CTIA's plates. They take a lane of met2 tracks beside the
+plates, 0.14 um wide at a 0.34 um pitch, with a vss track on the plates' side and vss tracks on
+both sides of iref and the DAC's bias line. iref's gate line carries about 90 pF with no other
+filter, so a code line that coupled 0.1 pF onto it would move every bit's current by about 1 %.
+Every cell that the lane passes draws its tracks from edge to edge and has them as ports of its
+schematic, so its extraction and every bench that holds it see their capacitance. A track
+ends in the cell that uses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - x (um)
+     - Net
+     - Ends in
+   * - 0
+     - 24.50
+     - vss (shield)
+     - every cell
+   * - 1
+     - 24.84
+     - iref
+     - skim_dac
+   * - 2
+     - 25.18
+     - vss (shield)
+     - every cell
+   * - 3
+     - 25.52
+     - bias_dac
+     - skim_dac (its ibias port)
+   * - 4
+     - 25.86
+     - vss (shield)
+     - every cell
+   * - 5
+     - 26.20
+     - fix_sw
+     - skim_dac (its fixon port)
+   * - 6
+     - 26.54
+     - pix_sw
+     - pixel_switch
+   * - 7
+     - 26.88
+     - test_sw
+     - pixel_switch
+   * - 8 to 23
+     - 27.22 to 32.32
+     - d7, db7, d6, db6 and so on to d0, db0
+     - skim_dac
+
+Track k lies at x = 24.50 + 0.34 k um.
+
+Pins between cells
+------------------
+
+The nets that join neighbouring cells leave and enter them as met2 stubs that reach the cell
+edge, labelled on met2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Net
+     - x (um)
+     - Note
+   * - skim_dac top and bottom
+     - pix
+     - 10.00
+     - passes the DAC between vss tracks
+   * - skim_dac bottom, ctia_core top
+     - vg
+     - 8.00
+     - 0.40 um wide, between vss shields
+   * - ctia_core bottom, sample_hold top
+     - out (in of sample_hold)
+     - 14.00
+     - 0.40 um wide
+   * - ctia_core bottom
+     - amp
+     - 15.00
+     - joined to out at the column level
+   * - ctia_core bottom, sample_hold top and bottom
+     - vcm, ibias, rst
+     - 3.00, 3.50, 4.00
+     - pass sample_hold
+   * - sample_hold bottom
+     - smp
+     - 4.50
+     -
+   * - sample_hold bottom
+     - held
+     - 14.00
+     - 0.40 um wide

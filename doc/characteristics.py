@@ -9,12 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = (ROOT / "build/signoff/pitskim/spec/values.csv", ROOT / "build/signoff/core/spec/values.csv")
 OUTPUT = ROOT / "doc/characteristics.rst"
-CONFIGS = (ROOT / "signoff/pitskim.limits.toml", ROOT / "signoff/pitskim.toml", ROOT / "signoff/core.limits.toml")
+CONFIGS = (ROOT / "signoff/pitskim.limits.toml", ROOT / "signoff/pitskim.toml", ROOT / "signoff/core.limits.toml",
+           ROOT / "signoff/core.toml")
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 
-# Benches that hold ctia_core or sample_hold simulate their extracted netlists, and the rest of
-# the column on its schematics, which signoff reports as a schematic run
-HOLDING_DRAWN = {"column", "inl", "noise", "stability", "sample_hold", "test_mode"}
+# Benches that hold drawn cells simulate their extracted netlists, and the rest of the column on
+# its schematics, which signoff reports as a schematic run
+ALL_DRAWN = "extracted DAC, CTIA and S/H, schematic rest"
+HOLDING_DRAWN = {"column": ALL_DRAWN, "inl": ALL_DRAWN, "noise": ALL_DRAWN, "stability": ALL_DRAWN,
+                 "test_mode": ALL_DRAWN, "sample_hold": "extracted S/H, schematic rest",
+                 "dac": "extracted DAC, schematic rest"}
 CORNERS = ("tt", "slow", "fast")
 
 ROWS = (
@@ -25,7 +29,10 @@ ROWS = (
     ("core_inl", "Drawn core alone, INL, 0.5 to 1.4 V"),
     ("dynamic_range", "Dynamic range (estimate)"),
     ("phase_margin", "CTIA phase margin"),
+    ("phase_margin_budget", "CTIA phase margin, 60 degree budget"),
+    ("phase_margin_mismatch", "CTIA phase margin, 6 mismatch samples"),
     ("dac_dnl", "DAC largest DNL, 30 mismatch samples"),
+    ("skim_dac_dnl", "Drawn DAC alone, largest DNL, 30 mismatch samples"),
     ("dac_monotonic", "DAC reversals, 30 mismatch samples"),
     ("dac_unit_sigma", "DAC unit sigma"),
     ("power", "Column power"),
@@ -51,8 +58,8 @@ ROWS = (
 
 # Rows that judge no transistor netlist, with what they judge
 SOURCES = {
-    "model": "model against extracted core, schematic rest",
-    "model_calibration": "model from extracted-core block runs",
+    "model": "model against extracted DAC, CTIA and S/H, schematic rest",
+    "model_calibration": "model from block runs with the drawn cells extracted",
     "logic_bench": "RTL and model in Icarus",
     "logic_reset": "RTL and model in Icarus",
     "flow_violations": "routed logic",
@@ -131,7 +138,7 @@ def main():
             return 1
         source = ", ".join(sorted(NETLISTS[each] for each in netlists))
         if source == "schematic" and bounds[name]["figure"].split(".")[0] in HOLDING_DRAWN:
-            source = "extracted core, schematic rest"
+            source = HOLDING_DRAWN[bounds[name]["figure"].split(".")[0]]
         source = SOURCES.get(name, source)
         lines += [f"   * - {label}", f"     - {describe_limit(bounds[name])}",
                   f"     - {bounds[name].get('unit', '')}", f"     - {source}"]

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the
-plan. A second review of the plan later added T1, and a review of the first cut on transistors
-added D1 to D3. Each row gives the failing case, its severity, the fix now in the design (or
+plan. A second review of the plan later added T1, a review of the first cut on transistors
+added D1 to D3, a review of the signed-off column added D4 and D5, and a review of the plan
+for the column at pitch added P1 to P5. Each row gives the failing case, its severity, the fix now in the design (or
 why there is none), and the test or run that covers it. Figures in the fix column come from
 schematic runs, and those in the last column from the CI run of 2026-12-20, on the extracted
 core where a bench holds it. Those marked (scratch) come from runs of the block outside the
@@ -142,3 +143,62 @@ repository, which no bench repeats. The others come from the bench in the last c
        DAC, so it is 10.4 mm tall at 17 um and 3.5 mm at 50 um, and ctia_core must be redrawn
        narrower for either pitch.
      - doc/area.py (``make area``) and its tests in tests/test_area.py
+   * - D4
+     - The extracted core kept 56.98 degrees of phase margin in reset at the fast corner, 2
+       over the row, and 56.5 at worst in a 6-sample mismatch run there, against the plan's
+       budget of 60 degrees in every case.
+     - medium
+     - Cc is now 4.26 pF with 20 kOhm of Rz (was 3.5 pF and 18 kOhm). The redrawn core keeps
+       PM_FIGURES
+     - stability bench, rows phase_margin_budget (60 degrees, every corner) and
+       phase_margin_mismatch (55 degrees, 6 samples at fast), on the extracted DAC, CTIA and
+       S/H
+   * - D5
+     - CI skipped the unit test test_missing_run_fails_without_a_plot because matplotlib was
+       not installed, and ``make plots`` failed on a fresh machine.
+     - low
+     - ``.ci/run`` installs matplotlib when it is missing, and the test no longer has a skip.
+     - unit tests in CI (tests/test_plot_data.py runs the test)
+   * - P1
+     - About 21 through nets would pass ctia_core under out's metal3 plate and add 0.35 to
+       0.7 pF to out, 2 to 4 degrees of phase margin, with no bench seeing them.
+     - high
+     - The nets take a lane of met2 tracks beside the plates with a vss track on the plates'
+       side, drawn inside ctia_core and sample_hold, whose schematics have them as
+       pass-through ports tied by every bench. Nothing runs under or over out's or vg's
+       plates, and out extracts 0.142 pF to vss.
+     - LVS of ctia_core and sample_hold with their lane ports (signoff/core.toml), and the
+       stability, inl and noise benches on the extractions
+   * - P2
+     - A DAC drawn as a few wide gates puts each bit in another width bin of nfet_01v8, and a
+       DAC of 2,113 separate gates makes the column runs take 15 to 60 minutes.
+     - high
+     - Every DAC gate is 0.42/19 um, each level's gates are strapped in parallel, the bits are
+       placed in common centroid with dummies at the ends of every tile, and the build merges
+       the extraction into one device a level with m = mult = 2^k. The column bench at tt took
+       about 110 s a pixel on the merged netlist against about 18 minutes on Magic's unmerged
+       one (scratch runs).
+     - LVS of skim_dac against its schematic with the merged extraction (signoff/core.toml),
+       row skim_dac_dnl, and the dac bench's dac_dnl, dac_monotonic and dac_unit_sigma on the
+       extraction
+   * - P3
+     - A logic die 34 um wide leaves no track for held and iref, and the flow's 40 %
+       utilisation makes it about 157 um tall, not 100 to 120 um.
+     - medium
+     - The floorplan budgets the logic and its drivers at 40 % in a 28 um die beside the
+       lane, 204 um tall. The die is not drawn yet.
+     - doc/area.py (``make area``), an estimate until the logic's die is routed at pitch
+   * - P4
+     - A half-unit sink switched on while cal is high would leave the centred search's result
+       at -1.5 to -0.5 LSB, and the column bench reads the ninth window with cal still high.
+     - medium
+     - The centred search will raise the comparison by half an LSB during the decisions, or
+       switch a half-unit sink on outside them, and read the calibrated window with cal low.
+     - none yet, because the centred search mode is not built
+   * - P5
+     - A gain mode of 8 pF makes one LSB 29.3 mV, so the one-sided search misses +/-32 mV,
+       and every current noise doubles (about 61.4 dB at the fast corner).
+     - medium
+     - The 8 pF mode will come only with the centred search and with its own rows for the
+       calibrated error and the dynamic range.
+     - none yet, because the gain mode is not built

@@ -18,7 +18,30 @@ Regenerate the table with ``make area``.
 
 .. include:: area.rst
 
-DAC_PLACEMENT
+The DAC is placed beside ctia_core, above it in the column. It could instead sit under Cint,
+below a continuous vss plane on metal2 that keeps out's plate from the DAC's wiring. That
+plane adds about 0.61 pF from out to vss (0.142 pF becomes 0.756 pF in a scratch extraction of
+ctia_core drawn with it), and the phase margin in reset at the fast corner falls from 67.9 to
+65.2 degrees (stability bench, scratch runs). Only Cint's 395 um of plates can cover the DAC,
+so the column would come to about 1.83 mm instead of 2.23 mm, and the DAC would have to give up
+the met2 straps that join its levels, because the plane takes that layer. The column is drawn
+with the DAC beside Cint, 2.23 mm tall, which is over the plan's 1.5 mm goal. The heights
+that set it are the DAC (1,073 um, with the substrate ties that Magic's latch-up rule needs in
+its tiles) and ctia_core (700 um, of which Cint takes 395 um and the common-centroid input pair
+119 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC placement
+     - Column height
+     - Phase margin in reset, fast corner
+   * - beside Cint (drawn)
+     - 2.23 mm
+     - 67.9 degrees
+   * - under Cint, below a vss plane on metal2
+     - about 1.83 mm (estimate)
+     - 65.2 degrees (scratch extraction with the plane)
 
 Supply rails
 ------------
@@ -140,3 +163,36 @@ edge, labelled on met2.
      - held
      - 14.00
      - 0.40 um wide
+
+Inside the drawn cells
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Drawing
+   * - skim_dac
+     - 34.00 x 1073.35
+     - The lane ends at the steering switches in the lowest 72.66 um, which also hold the
+       fixed source and the two res_high_po resistors in 18 segments each. Above them the
+       gate array takes x = 0.47 to 33.48 um, under the rails, in eight tiles of six 19 um
+       poly levels and 46 diffusion columns, with one more tile of three levels on top. pix
+       runs the full height at x = 10.00 um between vss tracks at 9.60 and 10.40 um, and a
+       vss track at 7.30 um runs beside vg up to the first tap strip.
+   * - ctia_core
+     - 34.00 x 699.92
+     - Cint's eight plates fill the top 395 um between x = 3.4 and 23.8 um, with vg taken
+       out at the top edge. Below them are the common-centroid input pair, then the NMOS
+       load, the second stage and the PMOS mirrors under the Miller capacitor. rst leaves its
+       pin at once and climbs at x = 4.45 um, and a vss track takes its place beside ibias.
+   * - sample_hold
+     - 34.00 x 40.50
+     - The hold capacitor sits below one NMOS row and one PMOS row. A vss track 0.30 um wide
+       at x = 5.00 um separates vcm, ibias, rst and smp from the rest of the cell.
+
+In sample_hold, rst still runs 0.5 um from ibias for the cell's 40.5 um (3.1 fF), which raises
+the drawn core's INL from 0.020 to 0.035 % (scratch run with both cells extracted). A vss
+track between the two, with rst moved to x = 4.45 um as in ctia_core, would remove it when
+the cells below the S/H are drawn.

@@ -37,13 +37,11 @@ def render(layout, png, pixels, box=None):
         view.set_layer_properties(walker, node)
         walker.next()
 
-    if box:
-        view.zoom_box(box)
-    else:
-        view.zoom_fit()
-    box = view.box()
+    view.zoom_fit()
+    box = box or view.box()
     scale = pixels / max(box.width(), box.height())
-    view.save_image(str(png), round(box.width() * scale), round(box.height() * scale))
+    view.save_image_with_options(str(png), round(box.width() * scale), round(box.height() * scale),
+                                 0, 0, 0, box, False)
     print(f"{png}: {png.stat().st_size // 1024} KB")
 
 

@@ -23,7 +23,7 @@ SUM_TOLERANCE = 1e-4
 # comparator.
 BLOCKS = (
     ("pixel", ("rpix", "rblind", "xpix.*")),
-    ("dac_cells", ("xdac.xbit*", "xdac.xon*", "xdac.xoff*")),
+    ("dac_cells", ("xdac.xbit*", "xdac.xcasc*", "xdac.xon*", "xdac.xoff*")),
     ("dac_fixed", ("xdac.xref*", "xdac.xenable.*", "xdac.xrdiode.*", "xdac.xrfixed.*",
                    "xdac.xpdiode.*", "xdac.xfixed.*", "xdac.xpullup.*")),
     ("iref", ("xdac.xdiode*", "riref")),

@@ -16,6 +16,14 @@ xdiode2 diode_2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=63 mult=63 ad
 * because the kit's ss nfet_01v8 fails to converge there. Copies made with m share one mismatch
 * draw and the kit divides it by sqrt(mult), so m = mult = 2^k gives the spread of 2^k cells.
 * The 0.5/0.5 steering switches drop 12 mV at 1.5 uA.
+* An lvt cascode on iref sits between each stack and its switches. Without it the stack top
+* (cellK, strapped over the iref poly of every tile) swung 0.8 V with the bit and put 29 fC on
+* the gate line at the 127 to 128 carry, which moved every bit for the line's 6 us. Now only
+* the short node stepK under the switches swings. The cascode is 0.42/0.5 for bits 0 and 1 and
+* 0.21 x 2^k wide for bits 2 to 7, so that all of them run at about one current density, deep
+* in weak inversion, and hold the stack tops 0.3 to 0.4 V below iref, where the 19 um stacks
+* stay saturated. One small cascode for every bit took the large bits out of saturation
+* (DNL 2.4 LSB).
 
 * Sink bit 0
 xbit00 cell0 iref bit0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,8 +32,9 @@ xbit02 bit0_2 iref bit0_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0
 xbit03 bit0_3 iref bit0_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit04 bit0_4 iref bit0_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit05 bit0_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon0 vg d0 cell0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff0 vdd db0 cell0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon0 vg d0 step0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff0 vdd db0 step0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc0 step0 iref cell0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sink bit 1
 xbit10 cell1 iref bit1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -34,8 +43,9 @@ xbit12 bit1_2 iref bit1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=2 mult=2 ad=
 xbit13 bit1_3 iref bit1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit14 bit1_4 iref bit1_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit15 bit1_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon1 vg d1 cell1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff1 vdd db1 cell1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon1 vg d1 step1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff1 vdd db1 step1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc1 step1 iref cell1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sink bit 2
 xbit20 cell2 iref bit2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,8 +54,9 @@ xbit22 bit2_2 iref bit2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=4 mult=4 ad=
 xbit23 bit2_3 iref bit2_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit24 bit2_4 iref bit2_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit25 bit2_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon2 vg d2 cell2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff2 vdd db2 cell2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon2 vg d2 step2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff2 vdd db2 step2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc2 step2 iref cell2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Sink bit 3
 xbit30 cell3 iref bit3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,8 +65,9 @@ xbit32 bit3_2 iref bit3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=8 mult=8 ad=
 xbit33 bit3_3 iref bit3_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit34 bit3_4 iref bit3_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit35 bit3_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon3 vg d3 cell3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff3 vdd db3 cell3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon3 vg d3 step3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff3 vdd db3 step3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc3 step3 iref cell3 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Sink bit 4
 xbit40 cell4 iref bit4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,8 +76,9 @@ xbit42 bit4_2 iref bit4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=16 mult=16 a
 xbit43 bit4_3 iref bit4_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit44 bit4_4 iref bit4_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit45 bit4_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon4 vg d4 cell4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff4 vdd db4 cell4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon4 vg d4 step4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff4 vdd db4 step4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc4 step4 iref cell4 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * Sink bit 5
 xbit50 cell5 iref bit5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -74,8 +87,9 @@ xbit52 bit5_2 iref bit5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=32 mult=32 a
 xbit53 bit5_3 iref bit5_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit54 bit5_4 iref bit5_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit55 bit5_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon5 vg d5 cell5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff5 vdd db5 cell5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon5 vg d5 step5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff5 vdd db5 step5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc5 step5 iref cell5 vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * Sink bit 6
 xbit60 cell6 iref bit6_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,8 +98,9 @@ xbit62 bit6_2 iref bit6_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=64 mult=64 a
 xbit63 bit6_3 iref bit6_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit64 bit6_4 iref bit6_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit65 bit6_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon6 vg d6 cell6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff6 vdd db6 cell6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon6 vg d6 step6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff6 vdd db6 step6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc6 step6 iref cell6 vss sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.5 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
 * Sink bit 7
 xbit70 cell7 iref bit7_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,8 +109,9 @@ xbit72 bit7_2 iref bit7_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=128 mult=128
 xbit73 bit7_3 iref bit7_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit74 bit7_4 iref bit7_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit75 bit7_5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon7 vg d7 cell7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff7 vdd db7 cell7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon7 vg d7 step7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff7 vdd db7 step7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasc7 step7 iref cell7 vss sky130_fd_pr__nfet_01v8_lvt w=26.88 l=0.5 ad=7.795 as=7.795 pd=54.34 ps=54.34
 
 * Sink 1.5 uA from the column bias diode (sized as the diode)
 xbias0 ibias iref bias_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=63 mult=63 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

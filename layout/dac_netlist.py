@@ -29,6 +29,7 @@ quit -noprompt
 """
 
 UNIT = ("sky130_fd_pr__nfet_01v8", 0.42, 19.0)
+CASCODE = "nfet_01v8_lvt"
 STACK_STARTS = {"iref": "diode", "ibias": "bias", "nref": "ref"}
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -174,18 +175,22 @@ def name_devices(transistors, resistors):
         rest = mos.ends() - {node}
         return rest.pop() if rest else node
 
-    # Steering switches, which name the cell nodes
+    # Steering switches, which name the step nodes, and the cascodes below them, which name the cell nodes
     for bit in range(8):
         on = only([t for t in transistors if t.gate == f"d{bit}"], f"d{bit}")
         off = only([t for t in transistors if t.gate == f"db{bit}"], f"db{bit}")
         if "vg" not in on.ends() or "vdd" not in off.ends():
             raise NetlistError(f"the switches of bit {bit} do not steer to vg and vdd")
-        cell = other(on, "vg")
-        if other(off, "vdd") != cell:
-            raise NetlistError(f"the switches of bit {bit} do not share a cell node")
+        step = other(on, "vg")
+        if other(off, "vdd") != step:
+            raise NetlistError(f"the switches of bit {bit} do not share a step node")
         call(on, f"xon{bit}", "vg")
         call(off, f"xoff{bit}", "vdd")
-        nets[cell] = f"cell{bit}"
+        cascode = only([t for t in by_end[step] if t.model.endswith(CASCODE) and t.gate == "iref"],
+                       f"the cascode of bit {bit}")
+        call(cascode, f"xcasc{bit}", step)
+        nets[step] = f"step{bit}"
+        nets[cascode.source] = f"cell{bit}"
 
     # Fixed source: the lvt diode has its gate on its drain
     lvt = [t for t in transistors if t.model.endswith("pfet_01v8_lvt")]

@@ -46,21 +46,31 @@ SWITCH_W, SWITCH_L, SWITCH_SD = 0.5, 0.5, 0.3
 SEGMENT_LEFT, SEGMENT_PITCH = 11.05, 2.8
 ON_Y, OFF_Y = 1.4, 9.8
 D_TRACK, DB_TRACK = 2.75, 5.95
+VDD_Y = 10.9
 ENABLE_X, ENABLE_W = 22.25, 1.0
 PGATE_X, NREF_X = 22.4, 23.2
 SOURCE_LEFT, SOURCE_RIGHT = 3.0, 23.0
-FIXED_Y, DIODE_Y = 12.55, 23.62
+FIXED_Y, DIODE_Y = 19.75, 30.82
 SOURCE_L = 10.0
 PULLUP_LEFT = 21.6
-NWELL = (2.4, 11.5, 23.8, 36.6)
+NWELL = (2.4, 18.7, 23.8, 43.8)
+N_TAPS = (19.0, 43.0)
+
+# Cascodes on iref between the cell buses and the steering pairs
+CASCODE_W = (0.42, 0.42, 0.84, 1.68, 3.36, 6.72, 13.44, 26.88)
+CASCODE_L, CASCODE_SD, FINGER_W = 0.5, 0.3, 3.36
+CASCODE_LEFT, CASCODE_GAP = 10.9, 0.4
+CASCODE_Y = 12.5
+STEP_Y, CELL_Y = 12.15, 16.5
+CASCODE_TAP_Y = 17.75
 
 # Resistors: 18 segments of 27.78 um each, joined in metal
 SEGMENTS, SEGMENT_L, RES_W = 18, 27.78, 0.69
-RES_LEFT, RES_Y, RES_PITCH, RES_HEAD = 0.8, 37.3, 0.95, 2.2
+RES_LEFT, RES_Y, RES_PITCH, RES_HEAD = 0.8, 44.5, 0.95, 2.2
 SDIODE_X, SFIXED_X = 2.6, 3.2
 
-ARRAY_Y = 72.66
-FIRST_TAP_Y = 71.9
+ARRAY_Y = 79.86
+FIRST_TAP_Y = 79.1
 
 
 class Sheet:
@@ -388,11 +398,10 @@ def switch_row(sheet, y, rail, gates, head_below):
         # Contact the shared rail
         rx = x0 + 1.5 * SWITCH_SD + SWITCH_L
         sheet.square("licon", rx, middle, 0.17)
-        rails = {"vg": (0.7, middle), "vdd": (middle, 12.005)}[rail]
+        rails = {"vg": (0.7, middle), "vdd": (middle, VDD_Y)}[rail]
         sheet.box("li1", rx - 0.165, rails[0] - 0.085 if rail == "vg" else middle - 0.165,
                   rx + 0.165, rails[1] + 0.165 if rail == "vdd" else middle + 0.165)
-        if rail == "vg":
-            sheet.square("mcon", rx, 0.7, 0.17)
+        sheet.square("mcon", rx, 0.7 if rail == "vg" else VDD_Y, 0.17)
 
     # Cover the gate heads with npc
     heads = y - 0.275 if head_below else y + SWITCH_W + 0.285
@@ -405,8 +414,13 @@ def switches(sheet):
     reference sink's enable."""
     gates_on = {bit: f"d{bit}" for bit in range(8)}
     gates_off = {bit: f"db{bit}" for bit in range(8)}
-    on_x, cells, on_heads = switch_row(sheet, ON_Y, "vg", gates_on, False)
+    on_x, steps, on_heads = switch_row(sheet, ON_Y, "vg", gates_on, False)
     off_x, _, off_heads = switch_row(sheet, OFF_Y, "vdd", gates_off, True)
+
+    # Strap the off switches to the left vdd rail
+    right = max(steps.values()) + 1.0
+    sheet.box("met1", VDD_STACK[0] - 0.16, VDD_Y - 0.13, right, VDD_Y + 0.13)
+    sheet.via(VDD_STACK[0], VDD_Y, "met1", "met3")
 
     # Tie the substrate beside the switches, to the pix shield above
     tie = PIX_SHIELDS[1] + 0.175
@@ -456,19 +470,100 @@ def switches(sheet):
     fixon = LANE_X["fixon"]
     sheet.box("met1", gx - 0.16, off_heads - 0.13, fixon + 0.16, off_heads + 0.13)
     sheet.via1(fixon, off_heads)
-    return cells
+    return steps
+
+
+def levels(spans):
+    """Track rows for spans in bit order, nearest the cascodes first. A span shares a row with
+    every span of a lower bit that it clears, and otherwise takes the row beyond theirs."""
+    rows = []
+    for bit, (left, right) in enumerate(spans):
+        below = [rows[j] for j in range(bit) if spans[j][0] < right + 0.14 and left < spans[j][1] + 0.14]
+        rows.append(max(below, default=-1) + 1)
+    return rows
+
+
+def cascodes(sheet, buses):
+    """lvt cascodes, bits 0 to 7 from the left, with drains down to the step tracks and sources up
+    to the cell tracks. Returns the y of each bit's cell track."""
+    top = CASCODE_Y + FINGER_W
+    strap = (top + 0.13, top + 0.48)
+    middle = (strap[0] + strap[1]) / 2
+    drains, sources, devices = [], [], []
+    x = CASCODE_LEFT
+
+    # Draw each bit as fingers of at most 3.36 um, source contact first
+    for width in CASCODE_W:
+        fingers = max(1, round(width / FINGER_W))
+        w = width / fingers
+        right = x + fingers * CASCODE_L + (fingers + 1) * CASCODE_SD
+        sheet.box("diff", x, CASCODE_Y, right, CASCODE_Y + w)
+        ends = ([], [])
+        for k in range(fingers + 1):
+            cx = x + CASCODE_SD / 2 + k * (CASCODE_SD + CASCODE_L)
+            sheet.cuts("licon", cx - 0.085, CASCODE_Y + 0.12, cx + 0.085, CASCODE_Y + w - 0.12)
+            sheet.box("li1", cx - 0.085, CASCODE_Y + 0.04, cx + 0.085, CASCODE_Y + w - 0.04)
+            sheet.cuts("mcon", cx - 0.085, CASCODE_Y + 0.12, cx + 0.085, CASCODE_Y + w - 0.12)
+            ends[k % 2].append(cx)
+        for k in range(fingers):
+            gx = x + CASCODE_SD + CASCODE_L / 2 + k * (CASCODE_SD + CASCODE_L)
+            sheet.box("poly", gx - CASCODE_L / 2, CASCODE_Y - 0.13, gx + CASCODE_L / 2, strap[1])
+        sources.append(ends[0])
+        drains.append(ends[1])
+        devices.append((x, right, w))
+        x = right + CASCODE_GAP
+
+    # Join the gates in one poly strap along the top and take it to iref's bus
+    head = x + 0.1
+    sheet.box("poly", CASCODE_LEFT + CASCODE_SD, strap[0], head + 0.17, strap[1])
+    sheet.square("licon", head, middle, 0.17)
+    sheet.box("npc", head - 0.185, strap[0] - 0.05, head + 0.185, strap[1] + 0.05)
+    sheet.square("li1", head, middle, 0.33)
+    sheet.square("mcon", head, middle, 0.17)
+    sheet.box("met1", head - 0.16, middle - 0.13, IREF_X + 0.16, middle + 0.13)
+    sheet.via1(IREF_X, middle)
+    sheet.box("nsdm", CASCODE_LEFT - 0.125, CASCODE_Y - 0.125, x - CASCODE_GAP + 0.125, top + 0.125)
+    sheet.box("lvtn", CASCODE_LEFT - 0.18, CASCODE_Y - 0.18, x - CASCODE_GAP + 0.18, top + 0.18)
+
+    # Run each bit's drains down to its step track, on a row of its own where spans would cross
+    spans = [(min(xs + [buses[bit]]) - 0.16, max(xs + [buses[bit]]) + 0.16) for bit, xs in enumerate(drains)]
+    rows = levels(spans)
+    for bit, ((left, right), row) in enumerate(zip(spans, rows)):
+        ty = STEP_Y - TRACK_PITCH * row
+        assert all(spans[j][1] + 0.14 < devices[bit][0] for j in range(bit) if rows[j] < row)
+        for cx in drains[bit]:
+            sheet.box("met1", cx - 0.145, ty, cx + 0.145, CASCODE_Y + devices[bit][2] - 0.06)
+        sheet.box("met1", left, ty - 0.13, right, ty + 0.13)
+        sheet.via1(buses[bit], ty)
+        sheet.box("met2", buses[bit] - BUS_WIDTH / 2, ON_Y + SWITCH_W / 2, buses[bit] + BUS_WIDTH / 2, ty + 0.16)
+
+    # Run the sources up over the strap to the cell tracks, where the cell buses start
+    spans = [(min(xs + [buses[bit]]) - 0.16, max(xs + [buses[bit]]) + 0.16) for bit, xs in enumerate(sources)]
+    rows = levels(spans)
+    cell_y = {}
+    for bit, ((left, right), row) in enumerate(zip(spans, rows)):
+        ty = CELL_Y + TRACK_PITCH * row
+        assert all(spans[j][1] + 0.14 < devices[bit][0] for j in range(bit) if rows[j] < row)
+        for cx in sources[bit]:
+            sheet.box("met1", cx - 0.145, CASCODE_Y + 0.06, cx + 0.145, ty)
+        sheet.box("met1", left, ty - 0.13, right, ty + 0.13)
+        sheet.via1(buses[bit], ty)
+        cell_y[bit] = ty
+
+    # Tie the substrate between the cascodes and the well
+    tap(sheet, CASCODE_TAP_Y)
+    return cell_y
 
 
 def sources(sheet):
     """The fixed source's lvt mirror, 20/10 each, its pull-up, and the well ties."""
     sheet.box("nwell", *NWELL)
-    sheet.tap_strip("n", 2.6, 23.6, 11.8)
-    sheet.tap_strip("n", 2.6, 23.6, 35.8)
-    for y in (11.8, 35.8):
+    for y in N_TAPS:
+        sheet.tap_strip("n", 2.6, 23.6, y)
         sheet.box("met1", VDD_STACK[0] - 0.16, y + 0.05, 23.6, y + 0.36)
         sheet.via(VDD_STACK[0], y + 0.205, "met1", "met3")
-    sheet.box("met1", 23.6, 11.85, VDD_STACK[1] + 0.16, 12.16)
-    sheet.via(VDD_STACK[1], 12.005, "met1", "met3")
+    sheet.box("met1", 23.6, N_TAPS[0] + 0.05, VDD_STACK[1] + 0.16, N_TAPS[0] + 0.36)
+    sheet.via(VDD_STACK[1], N_TAPS[0] + 0.205, "met1", "met3")
 
     # Draw both devices with the gate across the diffusion, drain and source rows contacted along x
     rows = {}
@@ -488,7 +583,7 @@ def sources(sheet):
     sheet.box("npc", 23.14, FIXED_Y + ROW, 23.51, DIODE_Y + ROW + SOURCE_L)
     sheet.box("met1", 23.2, FIXED_Y + ROW, 23.5, rows["pgate"] + 0.13)
     sheet.box("met1", SOURCE_RIGHT - 0.1, rows["pgate"] - 0.13, 23.5, rows["pgate"] + 0.13)
-    sheet.box("lvtn", SOURCE_LEFT - 0.18, FIXED_Y - 0.18, SOURCE_RIGHT + 0.18, 34.2)
+    sheet.box("lvtn", SOURCE_LEFT - 0.18, FIXED_Y - 0.18, SOURCE_RIGHT + 0.18, 41.4)
 
     # Tie the drain to vg, the sources to their resistors and the gates to the enable
     sheet.via1(VG_X, rows["vg"])
@@ -510,7 +605,7 @@ def sources(sheet):
     sheet.box("npc", head[0] - 0.185, gate - 0.05, head[0] + 0.185, gate + 0.55)
     vdd = (PULLUP_LEFT + 0.5, gate + 0.75)
     sheet.square("licon", *vdd, 0.17)
-    sheet.box("li1", vdd[0] - 0.165, vdd[1] - 0.165, vdd[0] + 0.165, 35.95)
+    sheet.box("li1", vdd[0] - 0.165, vdd[1] - 0.165, vdd[0] + 0.165, N_TAPS[1] + 0.15)
     sheet.box("psdm", SOURCE_LEFT - 0.125, FIXED_Y - 0.125, SOURCE_RIGHT + 0.125, top + 0.125)
     sheet.box("psdm", PULLUP_LEFT - 0.125, top, PULLUP_LEFT + 1.125, gate + 1.125)
 
@@ -565,7 +660,8 @@ def skim_dac(layout):
     tiles = plan()
 
     lane(sheet)
-    cells = switches(sheet)
+    buses = switches(sheet)
+    cell_y = cascodes(sheet, buses)
     rows = sources(sheet)
     resistors(sheet, rows)
     tap(sheet, FIRST_TAP_Y)
@@ -573,10 +669,10 @@ def skim_dac(layout):
     top = bases[-1] + tiles[-1][0] * LEVEL + ROW
     height = snap(top + 0.35 + 0.41 + 0.45)
 
-    # Run the cell, nref and ibias buses up from the switches
-    for bit, x in cells.items():
+    # Run the cell buses up from the cascodes, nref up from the enable and ibias from its lane
+    for bit, x in buses.items():
         net = f"cell{bit}"
-        sheet.box("met2", x - BUS_WIDTH / 2, ON_Y + SWITCH_W / 2, x + BUS_WIDTH / 2, ends[net][1] + 0.16)
+        sheet.box("met2", x - BUS_WIDTH / 2, cell_y[bit] - 0.16, x + BUS_WIDTH / 2, ends[net][1] + 0.16)
     sheet.box("met2", NREF_X - BUS_WIDTH / 2, OFF_Y + ENABLE_W / 2, NREF_X + BUS_WIDTH / 2, ends["nref"][1] + 0.16)
     ibias = LANE_X["ibias"]
     sheet.box("met2", ibias - LANE_WIDTH / 2, 0.0, ibias + LANE_WIDTH / 2, 1.2)

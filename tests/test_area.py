@@ -64,13 +64,13 @@ class Footprints(unittest.TestCase):
 
 class Circuits(unittest.TestCase):
     def test_dac_device_count(self):
-        print("skim_dac holds 2,097 working gates of 0.42/19 um and 147 dummies among 2,266 devices")
+        print("skim_dac holds 2,097 working gates of 0.42/19 um and 147 dummies among 2,274 devices")
         cells = area.read_subcircuits(CIRCUITS / "skim_dac.sp")
         long = [fields for fields in cells["skim_dac"] if "l=19" in fields]
         dummies = [fields for fields in long if fields[0].startswith("xbitdummy")]
         self.assertEqual(area.device_area(long)[1] - area.device_area(dummies)[1], 2097)
         self.assertEqual(area.device_area(dummies)[1], 147)
-        self.assertEqual(area.device_area(cells["skim_dac"])[1], 2266)
+        self.assertEqual(area.device_area(cells["skim_dac"])[1], 2274)
 
     def test_continuation_lines(self):
         print("continuation lines join their device line")

@@ -11,10 +11,12 @@ import dac_netlist  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 UNIT = f"{NFET} ad=0.0756 pd=0.78 as=0.0756 ps=0.78 w=0.42 l=19"
+CASCODE = f"{NFET}_lvt ad=0.5 pd=3.7 as=0.5 ps=3.7 w=3.36 l=0.5"
 
 
 def flat_netlist(msb_units=2, drop=None):
-    """A small extraction in Magic's form: every bit has one unit but the MSB, which has msb_units."""
+    """A small extraction in Magic's form: every bit has one unit but the MSB, which has msb_units,
+    and one cascode finger but the MSB, which has two drawn in opposite directions."""
     lines = ["* NGSPICE file created from skim_dac.ext", ".subckt skim_dac"]
     count = 0
 
@@ -25,8 +27,11 @@ def flat_netlist(msb_units=2, drop=None):
         count += 1
 
     for bit in range(8):
-        add(f"vg d{bit} a_{bit}# vss {NFET} ad=0.075 pd=0.8 as=0.15 ps=1.6 w=0.5 l=0.5")
-        add(f"a_{bit}# db{bit} vdd vss {NFET} ad=0.15 pd=1.6 as=0.075 ps=0.8 w=0.5 l=0.5")
+        add(f"vg d{bit} a_s{bit}# vss {NFET} ad=0.075 pd=0.8 as=0.15 ps=1.6 w=0.5 l=0.5")
+        add(f"a_s{bit}# db{bit} vdd vss {NFET} ad=0.15 pd=1.6 as=0.075 ps=0.8 w=0.5 l=0.5")
+        add(f"a_s{bit}# iref a_{bit}# vss {CASCODE}")
+        if bit == 7:
+            add(f"a_{bit}# iref a_s{bit}# vss {CASCODE}")
         nodes = [f"a_{bit}#"] + [f"a_{bit}_{level}#" for level in range(1, 6)] + ["vss"]
         for _ in range(msb_units if bit == 7 else 1):
             for level in range(6):
@@ -74,11 +79,24 @@ class MergedNetlist(unittest.TestCase):
         expected = {f"xbit{bit}{level}" for bit in range(8) for level in range(6)}
         expected |= {f"x{stack}{level}" for stack in ("diode", "bias", "ref") for level in range(3)}
         expected |= {f"xon{bit}" for bit in range(8)} | {f"xoff{bit}" for bit in range(8)}
+        expected |= {f"xcasc{bit}" for bit in range(8)}
         expected |= {"xbitdummy", "xenable", "xpullup", "xpdiode", "xfixed", "xrdiode", "xrfixed"}
         expected |= {"xsegment0", "xsegment1"}
         self.assertEqual(names, expected)
         self.assertIn("xenable pgate fixon nref vss", text)
         self.assertIn("xrdiode vdd sdiode_1 sdiode vss skim_dac_rdiode", text)
+
+    def test_cascodes_sit_between_the_cells_and_the_switches(self):
+        text = merged(flat_netlist())
+        lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("x")}
+        self.assertIn("xon3 vg d3 step3 vss ", lines["xon3"])
+        self.assertIn("xcasc3 step3 iref cell3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.5 ", lines["xcasc3"])
+        self.assertIn(" m=2 mult=2 ", lines["xcasc7"])
+        self.assertIn("xbit70 cell7 iref bit7_1 vss ", lines["xbit70"])
+
+    def test_a_missing_cascode_fails(self):
+        with self.assertRaises(dac_netlist.NetlistError):
+            merged(flat_netlist(drop="a_s5# iref"))
 
     def test_capacitance_is_summed_by_net_pair(self):
         text = merged(flat_netlist())

@@ -79,6 +79,7 @@ class Budget(unittest.TestCase):
             "xctia.xcore.xr3.rbody": "opamp",
             "xdac.xbit75.msky130_fd_pr__nfet_01v8": "dac_cells",
             "xdac.xon3.msky130_fd_pr__nfet_01v8": "dac_cells",
+            "xdac.xcasc7.msky130_fd_pr__nfet_01v8_lvt": "dac_cells",
             "xdac.xoff3.msky130_fd_pr__nfet_01v8": "dac_cells",
             "xdac.xref1.msky130_fd_pr__nfet_01v8": "dac_fixed",
             "xdac.xfixed.msky130_fd_pr__pfet_01v8_lvt": "dac_fixed",

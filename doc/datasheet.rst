@@ -9,7 +9,7 @@ closed, the comparator checks the held output against vref after each window, an
 logic sets one DAC bit per window, MSB first.
 
 The IP is delivered as one SPICE subcircuit a block with the column top (circuits/), the drawn
-CTIA core and S/H (layout/core.py), the search logic in SystemVerilog (rtl/) and a real-number
+DAC, CTIA core and S/H (layout/), the search logic in SystemVerilog (rtl/) and a real-number
 model of the column for imager simulations (model/).
 
 Ports
@@ -478,57 +478,82 @@ count transition, so drive the logic's inputs with edges of 1.5 ns or faster on 
 Layout
 ------
 
-ctia_core (the op-amp, Cint and the reset switch) and sample_hold are drawn by layout/core.py
-(``make layout``) and pass KLayout's and Magic's DRC and an LVS match with no waiver
-(``signoff run signoff/core.toml``). Cint is a 6 x 6 array of 22.2 um MIM units whose inner
-4 x 4 carry vg over out, in a ring of dummies tied to vss. The input pair sits in two
-common-centroid rows, and the mirrors are interdigitated with dummies at the row ends. amp and
-out are separate pins of ctia_core, joined by the ctia wrapper in the column.
+The column is drawn 34 um wide, two pitches of a 17 um array read out at both ends, so that
+it tiles under the array. skim_dac, ctia_core and sample_hold are drawn by the klayout.db
+scripts in layout/ (``make layout``) and pass KLayout's and Magic's DRC and an LVS match with
+no waiver (``signoff run signoff/core.toml``). The comparator, pixel switch, column bias and
+the logic's die are not drawn yet. doc/floorplan.rst gives the order of the blocks, the supply
+rails, the lane of through nets and the pins between cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Size (um)
-     - Area (um^2)
+     - Contents
+   * - skim_dac
+     - 34.00 x 1080.55
+     - eight tiles of 0.42/19 um gates in six 19 um poly levels, each level's gates strapped
+       in parallel, the bits in common centroid with dummies at the ends of every tile, and
+       the three 63-copy sinks among them; the steering switches, their cascodes, the fixed
+       source and its two 500 um resistors at the lower end, nearest vg
    * - ctia_core
-     - 184.83 x 327.08
-     - 60,453
+     - 34.00 x 699.92
+     - Cint as eight 2 pF plates in the top 395 um, with the lane of through nets beside them;
+       the common-centroid input pair, the NMOS load and second stage, and the interdigitated
+       PMOS mirrors under the 4.26 pF Miller capacitor
    * - sample_hold
-     - 57.93 x 45.90
-     - 2,659
+     - 34.00 x 40.50
+     - the 1 pF hold capacitor below one NMOS and one PMOS row
 
-.. figure:: layout_ctia_core.png
+Every bench that holds a drawn cell simulates its extraction (capacitance only). The DAC's
+extraction is merged by layout/dac_netlist.py: Magic extracts every gate, and the parallel
+gates of one level become one device with m = mult = 2^k, as in the schematic, so that the
+kit's mismatch still sees 2^k units. signoff checks the merged netlist against the schematic
+and against Magic's capacitance.
 
-   ctia_core, drawn by layout/core.py (picture by ``make layout-plots``). Cint's array is at the
-   top, the PMOS rows below it, then the NMOS load and second stage, the degeneration
-   resistors, and the Miller network with the reset switch at the bottom.
+Nothing runs under or over Cint's plates, and the through nets take the lane beside them
+with a vss track on the plates' side, so the extraction of ctia_core carries their
+capacitance. amp and out are separate pins of ctia_core, joined by the ctia wrapper in the
+column.
+
+.. figure:: layout_column.png
+
+   The drawn column from the array edge, cut into 300 um pieces set side by side (picture by
+   ``make layout-plots``): skim_dac in the first pieces, then a gap where the pixel switch
+   will sit, ctia_core with Cint's plates first, and sample_hold at the end. The lane of
+   through nets is the band of tracks on the right of every cell below the DAC's switches.
+
+.. figure:: layout_skim_dac_switches.png
+
+   The lowest 60 um of skim_dac: the code lines entering at the bottom edge and ending in
+   the steering switches, the row of cascodes above them, the fixed source's two PMOS
+   devices, and the segmented resistors at the top.
+
+.. figure:: layout_ctia_core_amplifier.png
+
+   The lowest 120 um of ctia_core: the bias, vcm and rst pins on the left, out and amp at
+   x = 14 and 15 um, the resistors, and the NMOS load and second stage.
 
 .. figure:: layout_sample_hold.png
 
-   sample_hold, drawn by layout/core.py. The 1 pF hold capacitor is at the lower left, the NMOS
-   devices are to its right, and the PMOS devices sit in their well above.
+   sample_hold, with the hold capacitor below its two rows of switches and dummies.
 
 Area
 ----
 
-ctia_core and sample_hold take the bounding box of their drawn layout (``make layout``). The
-other analog blocks are estimated from their schematics: each device's footprint (a MOS with
-its contacted diffusion, poly end caps and diffusion spacing, a res_high_po with its two
+At 34 um the column's height is the figure to minimise. The table takes skim_dac, ctia_core
+and sample_hold from the bounding box of their layout (``make area`` after ``make layout``).
+The other analog blocks are estimated from their schematics: each device's footprint (a MOS
+with its contacted diffusion, poly end caps and diffusion spacing, a res_high_po with its two
 2.2 um heads, a MIM plate with its spacing) times 2.5 for wiring, taps, guard rings and
-dummies. The factor comes from ctia_core, whose drawn area is 2.4 times its device footprints
-once Cint's dummy units are counted. The search logic is the standard-cell area of a Yosys
-synthesis on sky130_fd_sc_hd, and the column's kit buffers are their Liberty areas, both at
-60 % utilization. The least width is the narrow side of a drawn cell, or of the largest
-device in an estimated block. Regenerate the table with ``make area``.
+dummies, over the column's width. The search logic and the column's kit buffers are the
+standard-cell area of a Yosys synthesis on sky130_fd_sc_hd at 40 % utilization in a 28 um die
+beside the lane.
 
 .. include:: area.rst
 
-The table and the figures below come from ``make area`` of 2026-12-20 (drawn cells from the
-layout, the rest estimated from the schematics). The column height is the summed area over the
-pitch, so it assumes that every block is
-redrawn to the column's width with its area unchanged. As drawn, ctia_core (184.83 um wide)
-fits neither pitch, and sample_hold (45.90 um at its narrowest) fits only 50 um. At 17 um the
-MIM plates must be reshaped as well, because Cint's 22.2 um units, the 42 um Miller capacitor
-and the 22.4 um hold capacitor are wider than the pitch. The skimming DAC takes 58 % of the
-area, most of it in its 2,097 devices of 0.42/19 um, so it sets the column's height.
+The column is 2.24 mm tall as drawn and estimated (``make area`` of 2026-12-20), over the
+1.5 mm goal. The DAC and ctia_core set it. Placing the DAC under Cint, below a vss plane on
+metal2, would save about 0.4 mm at the cost of 2.7 degrees of phase margin, as described in
+doc/floorplan.rst.

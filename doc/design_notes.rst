@@ -248,6 +248,47 @@ Phase margin withheld in a mismatch sample
    (vcm plus the offset) must lie within 5 mV of vcm, and the integration cases must
    reproduce it within 1 mV, with out - vg within 1 mV of the servo's setting.
 
+Latch-up spacing in the DAC's tiles
+   Magic's LU.2 rule wants every n-diffusion within 15 um of a p-tap contact, and the 116 um
+   tiles of six 19 um levels broke it in their inner contact rows and at the switches. Tap
+   islands now take two column places in each inner contact row, and a tap beside the
+   switches is tied to the pix shield. The 28 places they take moved 29 stack copies to a
+   three-level tile on top, and the DAC grew from 1013.8 to 1073.35 um, before the cascodes.
+
+Test-mode carry moved by the DAC's own wiring
+   With the drawn DAC extracted, the project row test_mode_carry failed at 1.75, 1.54 and
+   1.92 LSB at tt, slow and fast (limit 1.75), against 1.17 and 1.48 at tt and fast with the
+   DAC's schematic (test_mode bench, scratch runs). Each bit's strapped stack top (cellK) ran
+   over the iref poly bars of every tile and swung about 0.8 V whenever the bit switched,
+   between vg and about 1.2 V on the vdd side, and it coupled to the gate line (cell7 55 fF,
+   cell6 27 fF). At the carry that put about 29 fC on the 90 pF gate line, which moved every
+   bit's current for the line's 6 us time constant, into the next 3 us window. Moving those
+   couplings to vss in a scratch copy of the merged netlist brought the carry at tt to 1.37.
+   Each bit now has an lvt cascode between its stack top and its steering pair, gate on iref,
+   so the stack top stays put and only a short node by the switches swings (step7 couples
+   1.1 fF to iref). The cascodes scale with the bit, 0.42 um wide for bits 0 and 1 and
+   0.42 x 2^k / 2 um above, which keeps them deep enough in weak inversion that the stacks
+   stay in saturation. One small cascode for every bit lost the big bits' saturation and gave
+   a DNL of 2.4 LSB on the schematic. The carry is now 1.39, 1.23 and 1.52 LSB on the
+   extraction (scratch runs), and the cascode row and its substrate tie added 7.2 um to the
+   DAC.
+
+Merged extraction of the DAC
+   Magic's netlist carries ``$ **FLOATING`` comments and values such as ``1.44612k``, which the
+   merge must read. The noise bench assigns noise to blocks by instance name and stops on an
+   unknown one, so the merged devices keep the schematic's names, the resistor segments sit in
+   subcircuits named after xrdiode and xrfixed, and the dummies are xbitdummy. The column
+   bench at tt took about 110 s a pixel with the merged netlist and about 18 minutes a pixel
+   with Magic's unmerged one (scratch runs with the other cells on their schematics).
+
+Segmented resistors of the fixed source
+   Magic extracts the 18 drawn segments of each 500 um res_high_po as res_high_po_0p69, which
+   gives 253 kOhm at 1 V against 230.5 kOhm for the schematic's single device, 16 kOhm of it
+   from the other model and 7 kOhm from the 17 extra heads. The fixed source measured 1462 to
+   1527 nA across the corners on the extraction, as on the schematic. The kit's res_high_po
+   model is a plain resistor whose body and heads make thermal noise in ``.noise``. Its
+   ``isnoisy=no`` appears only in commented-out lines.
+
 Comparator
 ----------
 

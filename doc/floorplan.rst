@@ -23,10 +23,10 @@ below a continuous vss plane on metal2 that keeps out's plate from the DAC's wir
 plane adds about 0.61 pF from out to vss (0.142 pF becomes 0.756 pF in a scratch extraction of
 ctia_core drawn with it), and the phase margin in reset at the fast corner falls from 67.9 to
 65.2 degrees (stability bench, scratch runs). Only Cint's 395 um of plates can cover the DAC,
-so the column would come to about 1.83 mm instead of 2.23 mm, and the DAC would have to give up
+so the column would come to about 1.84 mm instead of 2.24 mm, and the DAC would have to give up
 the met2 straps that join its levels, because the plane takes that layer. The column is drawn
-with the DAC beside Cint, 2.23 mm tall, which is over the plan's 1.5 mm goal. The heights
-that set it are the DAC (1,073 um, with the substrate ties that Magic's latch-up rule needs in
+with the DAC beside Cint, 2.24 mm tall, which is over the plan's 1.5 mm goal. The heights
+that set it are the DAC (1,081 um, with the substrate ties that Magic's latch-up rule needs in
 its tiles) and ctia_core (700 um, of which Cint takes 395 um and the common-centroid input pair
 119 um).
 
@@ -37,10 +37,10 @@ its tiles) and ctia_core (700 um, of which Cint takes 395 um and the common-cent
      - Column height
      - Phase margin in reset, fast corner
    * - beside Cint (drawn)
-     - 2.23 mm
+     - 2.24 mm
      - 67.9 degrees
    * - under Cint, below a vss plane on metal2
-     - about 1.83 mm (estimate)
+     - about 1.84 mm (estimate)
      - 65.2 degrees (scratch extraction with the plane)
 
 Supply rails
@@ -174,9 +174,10 @@ Inside the drawn cells
      - Size (um)
      - Drawing
    * - skim_dac
-     - 34.00 x 1073.35
-     - The lane ends at the steering switches in the lowest 72.66 um, which also hold the
-       fixed source and the two res_high_po resistors in 18 segments each. Above them the
+     - 34.00 x 1080.55
+     - The lane ends at the steering switches in the lowest 79.86 um, which also hold the
+       cascodes above the switches, the fixed source and the two res_high_po resistors in 18
+       segments each. Bit 7's cascode reaches x = 31.3 um, where the lane has ended. Above them the
        gate array takes x = 0.47 to 33.48 um, under the rails, in eight tiles of six 19 um
        poly levels and 46 diffusion columns, with one more tile of three levels on top. pix
        runs the full height at x = 10.00 um between vss tracks at 9.60 and 10.40 um, and a

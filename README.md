@@ -80,12 +80,14 @@ model_calibration limit for ten mismatch samples at tt (worst -16.9 mV).
 
 ## Layout
 
-![ctia_core](doc/layout_ctia_core.png)
+The column is drawn 34 um wide, so that it tiles under a 17 um array read out at both ends.
+skim_dac (34.00 x 1080.55 um), ctia_core (34.00 x 699.92 um) and sample_hold (34.00 x 40.50 um) are
+drawn by `make layout`, and pass DRC and LVS in `signoff run signoff/core.toml`. With the
+comparator, pixel switch, column bias and logic estimated from their schematics, the column is
+2.24 mm tall. `doc/floorplan.rst` gives the order of the blocks, the rails, the lane of
+through nets and the pins between cells.
 
-ctia_core is 184.83 x 327.08 um (60,453 um^2) and sample_hold 57.93 x 45.90 um (2,659 um^2),
-as drawn by `make layout` and measured by `signoff run signoff/core.toml`. Most of ctia_core
-is Cint, a 6 x 6 array of 22.2 um MIM units at the top, of which the inner 4 x 4 carry the
-16 pF.
+![The drawn column in 300 um pieces, array edge first](doc/layout_column.png)
 
 ## Operation
 
@@ -105,19 +107,20 @@ OpenROAD-flow-scripts (`FLOW_HOME`), Yosys and the sky130A kit. Set up with:
 ```
 export PDK_ROOT=/path/to/pdks    # the folder that holds sky130A
 make rtl                         # compiles the search logic for ngspice's d_cosim
-make layout                      # draws ctia_core and sample_hold into build/gds
+make layout                      # draws skim_dac, ctia_core and sample_hold, merges the DAC's extraction
 ```
 
-`make layout` runs `$PYTHON_EXE` (or python3), which must import `klayout.db`.
+`make layout` runs `$PYTHON_EXE` (or python3), which must import `klayout.db`, and Magic for the
+DAC's extraction.
 
 | Command | What it does |
 |---|---|
 | `make column` | the whole column at the typical corner, with the calibrated result |
-| `make test` | the measurement tests, then `signoff run` on signoff/core.toml (DRC, LVS, the drawn core's INL) and signoff/pitskim.toml (every row of the column) |
+| `make test` | the measurement tests, then `signoff run` on signoff/core.toml (DRC, LVS, the drawn core's INL and the drawn DAC's DNL) and signoff/pitskim.toml (every row of the column) |
 | `make flow` | the search logic through the OpenROAD flow, with its violations and slack |
 | `make model-sweeps` | the model's calibration of 401 pixels at every corner and for ten mismatch samples, its plot and table, and the parameter files in model/ |
 | `make crossed` | every bench once at four crossed corners, outside sign-off |
-| `make plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), area table and characteristics table |
+| `make plots`, `make layout-plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), layout pictures, floorplan table and characteristics table |
 
 `.ci/run` builds everything from a clean clone and runs `make test`, in about 18 minutes on
 8 cores. signoff/pending lists what is not met yet; it is empty, and both configurations end
@@ -128,7 +131,7 @@ SIGNOFF PASS.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the column top `column.sp` |
-| layout/ | the klayout.db script that draws ctia_core and sample_hold, and their pictures' script |
+| layout/ | the klayout.db scripts that draw skim_dac, ctia_core and sample_hold, the DAC's merged extraction, and the pictures' script |
 | benches/ | ngspice decks and their measurement scripts, and the model bench |
 | rtl/ | the search logic and its co-simulation wrapper |
 | model/ | the real-number model of the column and its parameters at each corner |
@@ -136,4 +139,4 @@ SIGNOFF PASS.
 | flow/ | the OpenROAD flow script, configuration and constraints for the search logic |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | datasheet, design review, design notes, plots and their scripts |
+| doc/ | datasheet, floorplan, design review, design notes, plots and their scripts |

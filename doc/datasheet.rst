@@ -136,9 +136,9 @@ The net current that leaves vg is integrated on Cint, so the held output is
    Vheld = vcm + (vg/(R + Ron) + code x LSB - (1.0 V - vg)/100 kOhm - 1.5 uA) x Tint/Cint
 
 where R is the bolometer, Ron the pixel switch and LSB is close to iref/128 = 11.72 nA. With
-1.5 uA into iref the dac bench measures an end-point LSB of 11.607 nA at tt, 11.581 nA at slow
-and 11.653 nA at fast (schematic, ``signoff sim signoff/pitskim.toml dac --samples 0``). One
-LSB moves the held output by about 14 mV.
+1.5 uA into iref the dac bench measures an end-point LSB of 11.566 nA at tt, 11.532 nA at slow
+and 11.616 nA at fast (extracted DAC, ``signoff sim signoff/pitskim.toml dac --samples 0`` of
+2026-12-20). One LSB moves the held output by about 14 mV.
 
 Calibration
 ~~~~~~~~~~~
@@ -153,8 +153,8 @@ up to one LSB under vref.
 
 .. figure:: calibration_tt.png
 
-   The search for 80, 100 and 120 kOhm pixels at the typical corner (extracted core with the
-   rest on its schematics, from ``signoff sim signoff/pitskim.toml column --corner tt`` of
+   The search for 80, 100 and 120 kOhm pixels at the typical corner (extracted DAC, CTIA and
+   S/H with the rest on its schematics, from ``signoff sim signoff/pitskim.toml column --corner tt`` of
    2026-12-20). Windows before the search integrate with the reset code 128 and may rail.
 
 done is low from the moment a search is due (cal seen high) until the search ends, and it is
@@ -216,65 +216,68 @@ pixel's, so the held output rises with code x LSB alone and the DAC can be read 
    reset is closed, so they apply from the next window.
 2. Run integ at 3 us high and 4 us low, so that code 255 stays inside the linear swing. Discard
    the first window after each change of test or test_code.
-3. For each code, read held 0.5 us after integ falls. It is about 0.50 V + code x 2.0 mV at
-   the typical corner (test_mode bench, extracted core, in the CI run of commit b44dbab named
-   under Electrical characteristics).
+3. For each code, read held 0.5 us after integ falls. It is about 0.50 V + code x 1.96 mV
+   at the typical corner (test_mode bench, extracted cells, in the CI run of commit 30623c1
+   named under Electrical characteristics).
 4. Take the gain from codes 0 and 255 and the DNL from the steps, including the 127 to 128
    carry. The test_mode rows give the limits that the design meets.
 5. Lower test. The first window after test falls is not used for a decision, and done stays
    low in test mode.
 
-The on-chip resistor follows its corner, so code 0 holds at 0.435 V at the slow corner and
-0.609 V at the fast one, with 1.80 and 2.24 mV a code (the same test_mode runs). Trim the blind pixel's supply to place code 0 near
+The on-chip resistor follows its corner, so code 0 holds at 0.436 V at the slow corner and
+0.607 V at the fast one, with 1.77 and 2.19 mV a code (the same test_mode runs). Trim the blind pixel's supply to place code 0 near
 0.5 V.
 
 Electrical characteristics
 --------------------------
 
 All figures below come from the ``signoff run`` of signoff/pitskim.toml and signoff/core.toml
-in CI's ``make test`` of 2026-12-20 on a clean clone of commit b44dbab. tt is 1.8 V and 27 C,
+in CI's ``make test`` of 2026-12-20 on a clean clone of commit 30623c1. tt is 1.8 V and 27 C,
 slow is ss, 1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
-simulated. ctia_core and sample_hold are drawn, so every bench that holds them simulates their
-extracted netlists (capacitance only), and the DAC, comparator, pixel switch and bias stay on
-their schematics. The model rows compare the real-number model with that column, the logic
-rows run the RTL with the model in Icarus, and the flow rows time the routed search logic at
-the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty. The noise is an
-estimate from ``.noise`` weighted by the 20 us window, because ngspice has no periodic noise
-analysis.
+simulated. skim_dac, ctia_core and sample_hold are drawn, so every bench that holds them
+simulates their extracted netlists (capacitance only, the DAC's merged a device a bit level),
+and the comparator, pixel switch and bias stay on their schematics. The model rows compare the
+real-number model with that column, the logic rows run the RTL with the model in Icarus, and
+the flow rows time the routed search logic at the kit's slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C) Liberty. The noise is an estimate from ``.noise`` weighted by the 20 us window,
+because ngspice has no periodic noise analysis.
 
 .. include:: characteristics.rst
 
 .. figure:: dac_dnl_tt.png
 
-   DNL of the skimming DAC over 30 mismatch samples at the typical corner (schematic, from
-   ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30``). The largest step error
-   sits at the 127 to 128 carry.
+   DNL of the skimming DAC over 30 mismatch samples at the typical corner (extracted DAC, from
+   ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30`` of 2026-12-20). The
+   largest step errors sit at the 63 to 64, 127 to 128 and 191 to 192 carries.
 
 .. figure:: inl_residual_tt.png
 
    The CTIA's output ramp less its least-squares line over 0.5 to 1.4 V, in % of the 0.9 V
-   swing, at the typical corner (extracted core, schematic rest, from ``signoff sim
+   swing, at the typical corner (extracted DAC, CTIA and S/H, schematic rest, from ``signoff sim
    signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-20). The largest residual,
-   0.0155 % at the top of the swing, is the INL that the inl bench reports at tt.
+   0.0303 % at the start of the ramp, is the INL that the inl bench reports at tt. It comes
+   from the op-amp still settling about 0.5 us after the reset opens.
 
 .. figure:: loop_gain_tt.png
 
    The CTIA's loop gain by double injection, integrating with out at 0.5 V and at 1.4 V and
-   in reset, at the typical corner (extracted core, schematic rest, from ``signoff sim
+   in reset, at the typical corner (extracted DAC, CTIA and S/H, schematic rest, from ``signoff sim
    signoff/pitskim.toml stability --corner tt --samples 0`` of 2026-12-20). The dots mark the
-   unity-gain points at 2.27, 2.20 and 2.74 MHz, and the bars the phase margins of 70.8, 71.1
-   and 64.7 degrees. While integrating, the loop gain also rises through unity near 10 Hz,
+   unity-gain points at 2.13, 2.05 and 2.67 MHz, and the bars the phase margins of 81.1, 81.3
+   and 73.7 degrees. While integrating, the loop gain also rises through unity near 10 Hz,
    where the pixel and blind pixel at vg still outweigh Cint, so the margin is read at the last
    crossing.
 
 Noise budget
 ------------
 
-The table splits the held output's noise at the fast corner, for the 80 kOhm pixel at code
-52, by block. Each device's ``.noise`` contribution is weighted by the 20 us window exactly as
-the total is, so the powers add up to the total. The figures come from the noise bench in the
-same CI run (extracted core, schematic rest), where the 80 and 120 kOhm pixels tie as the
-worst case at 400.1 uV.
+The table splits the held output's noise at the fast corner, for the 80 kOhm pixel at its
+ideal code, by block. Each device's ``.noise`` contribution is weighted by the 20 us window
+exactly as the total is, so the powers add up to the total. The figures come from the noise
+bench at the fast corner (extracted DAC, CTIA and S/H, schematic rest, ``signoff sim
+signoff/pitskim.toml noise --corner fast --samples 0`` of 2026-12-20, the same figures as the
+CI run named under Electrical characteristics), where the 80 kOhm pixel is the worst case at
+390.0 uV, against 382.7 and 388.2 uV for 100 and 120 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -283,44 +286,43 @@ worst case at 400.1 uV.
      - Noise (uV rms)
      - Share of the power
    * - Op-amp (ctia_core)
-     - 303.3
+     - 295.7
      - 57.5 %
-   * - DAC fixed 1.5 uA source
-     - 144.0
-     - 12.9 %
    * - Pixel and blind pixel
-     - 142.9
-     - 12.8 %
+     - 141.0
+     - 13.1 %
+   * - DAC fixed 1.5 uA source
+     - 140.5
+     - 13.0 %
    * - Column bias, with the DAC's bias sink
-     - 103.9
-     - 6.7 %
+     - 99.3
+     - 6.5 %
    * - kT/C of the reset and the S/H
      - 74.5
-     - 3.5 %
+     - 3.7 %
    * - DAC cells
-     - 72.5
-     - 3.3 %
+     - 68.2
+     - 3.1 %
    * - iref diode and its source
-     - 62.2
+     - 60.0
      - 2.4 %
    * - References, S/H switch, comparator and drivers
-     - 38.0
+     - 37.2
      - 0.9 %
    * - Total
-     - 400.1
+     - 390.0
      - 100 %
 
-The dynamic range is 0.9 V over the total, 67.0 dB at the fast corner. Within the op-amp, the
+The dynamic range is 0.9 V over the total, 67.3 dB at the fast corner. Within the op-amp, the
 degenerated NMOS load is no longer the main source after its redesign (see the design notes).
 
 .. figure:: noise_fast.png
 
-   The held output's noise for the 80 kOhm pixel at the fast corner (extracted core, schematic
-   rest, from ``signoff sim signoff/pitskim.toml noise --corner fast --samples 0`` of
-   2026-12-20, which gives the figures of the table above). On the left is the ``.noise``
-   output density weighted by the 20 us window, with the rms accumulated up to each frequency
-   (393.1 uV for the window alone). On the right is the budget by block, including the hold
-   capacitor's kT/C.
+   The held output's noise for the 80 kOhm pixel at the fast corner (extracted DAC, CTIA and
+   S/H, schematic rest, from the run that gives the table above). On the left is the
+   ``.noise`` output density weighted by the 20 us window, with the rms accumulated up to each
+   frequency (382.8 uV for the window alone). On the right is the budget by block, including
+   the hold capacitor's kT/C.
 
 Real-number model
 -----------------
@@ -354,7 +356,7 @@ include, the model takes the design's nominal values.
 
 The parameter files model/column_params_tt.svh, _slow.svh and _fast.svh are written by
 benches/model.py from block simulations at each corner (``make model-sweeps`` of 2026-12-20,
-extracted core, schematic rest). The DAC and pixel switch are read at DC. An integration of
+extracted DAC, CTIA and S/H, schematic rest). The DAC and pixel switch are read at DC. An integration of
 the analog column at two trial codes either side of the 100 kOhm pixel's ideal code gives vg's
 offset, the effective Cint (which carries the op-amp's tracking error and the wiring at vg),
 the reset step and the pedestal line, and the comparator bench gives the comparator's offset.
@@ -369,9 +371,9 @@ the reset step and the pedestal line, and the comparator bench gives the compara
      - fast
    * - VG_OFFSET
      - vg minus vcm in reset (uV)
-     - -44.5
-     - -34.8
-     - -54.6
+     - -44.8
+     - -35.0
+     - -54.4
    * - RON_PIXEL
      - pixel switch (Ohm)
      - 322
@@ -384,34 +386,34 @@ the reset step and the pedestal line, and the comparator bench gives the compara
      - 89.8
    * - I_FIX
      - fixed source (uA)
-     - 1.5011
-     - 1.4971
-     - 1.5046
+     - 1.5009
+     - 1.4969
+     - 1.5043
    * - I_BIT0
      - bit 0 (nA)
-     - 11.651
-     - 11.704
-     - 11.638
+     - 11.630
+     - 11.675
+     - 11.621
    * - I_BIT7
      - bit 7 (nA)
-     - 1491.1
-     - 1498.0
-     - 1489.3
+     - 1486.0
+     - 1491.8
+     - 1484.6
    * - CINT
      - effective Cint (pF)
-     - 17.221
-     - 19.169
-     - 15.305
+     - 17.437
+     - 19.349
+     - 15.548
    * - RESET_STEP
      - out minus vg as the reset opens (mV)
-     - 0.363
-     - 0.307
-     - 0.204
+     - 0.268
+     - 0.251
+     - 0.209
    * - PEDESTAL
      - held minus out at vref (mV)
-     - -0.194
-     - -0.277
-     - -0.349
+     - -0.084
+     - -0.134
+     - -0.017
    * - CMP_OFFSET
      - comparator trip minus vref (mV)
      - 0.024
@@ -430,7 +432,8 @@ block runs at tt, outside CI. Every run of 2026-12-20 met the +/-32 mV limit, an
 .. figure:: model_sweep.png
 
    Calibrated error of the model over 401 pixels at each corner and for ten mismatch samples
-   at tt (``make model-sweeps`` of 2026-12-20, parameters from extracted-core block runs). Each
+   at tt (``make model-sweeps`` of 2026-12-20, parameters from block runs with the DAC, CTIA and S/H
+   extracted). Each
    arc is one trim code, which holds the output up to one LSB under vref.
 
 Search logic

@@ -35,7 +35,7 @@ Noise of the first-stage load
    The first stage's NMOS mirror load (12/6 um) was 65 % of the window-weighted noise power
    at the fast corner, and the dynamic range was 64.3 dB there (noise bench). The load is now
    lvt devices with 10 kOhm of res_high_po in each source, and the dynamic range is 68.6, 70.1
-   and 67.0 dB at tt, slow and fast on the extracted core (noise bench, CI run of 2026-12-20). The entries below are
+   and 67.0 dB at tt, slow and fast on the extracted core (noise bench, CI run of commit b44dbab). The entries below are
    the failed steps on the way, from scratch runs of the schematic.
 
 Long load devices lost the phase margin
@@ -69,7 +69,7 @@ Peaking raised the noise
 
 Phase margin of the extracted core
    The schematic gave 60.7 degrees in reset at the fast corner, and the extracted core gives
-   57.0 (stability bench, CI run of 2026-12-20). Removing the extracted capacitance at n1 or n2 in scratch copies
+   57.0 (stability bench, CI run of commit b44dbab). Removing the extracted capacitance at n1 or n2 in scratch copies
    of the netlist gave back about 2 degrees each, so no single wire is to blame. The row's
    margin is 2 degrees in the reset case at the fast corner, and the integration cases keep
    64.6 degrees or more.
@@ -151,8 +151,8 @@ Droop near the rail
 Drawn core
 ----------
 
-These failures were met while drawing ctia_core and sample_hold with layout/core.py. The
-checks named are those of ``signoff run signoff/core.toml``.
+These failures were met in the first drawing of ctia_core and sample_hold, before the column
+was redrawn at 34 um. The checks named are those of ``signoff run signoff/core.toml``.
 
 Cint spacing to unrelated metal3
    Magic's capm.11 rule gave 1340 errors. The out plate and the dummy frame each reached
@@ -191,13 +191,13 @@ Pedestal of the extracted S/H
    now the smallest whose half-size dummies can be drawn, and the NMOS switch's phase (smpt)
    passes through an always-on gate that matches the inverter's delay within 12 to 30 ps at
    tt. The pedestal is now 0.37 to 0.71 mV from -40 to 85 C at every corner
-   (sample_hold_pedestal and sample_hold_pedestal_temp rows, extracted, CI run of 2026-12-20).
+   (sample_hold_pedestal and sample_hold_pedestal_temp rows, extracted, CI run of commit b44dbab).
 
 S/H droop from in
    A version without the always-on gate gave the same pedestal, but its drawing put 1.38 fF
    between in and held, and the droop from the 0.9 V input step rose to 0.91 to 1.16 mV. The
    droop is mostly this coupling, so in to held must stay under about 0.5 fF. It is 0.32 fF,
-   and the droop is 0.27 mV or less (sample_hold bench, extracted, CI run of 2026-12-20).
+   and the droop is 0.27 mV or less (sample_hold bench, extracted, CI run of commit b44dbab).
 
 Clock ramp mistyped in the S/H bench
    The S/H bench's clock ramp was once written as 5 ps instead of 5 ns. The kit buffer's

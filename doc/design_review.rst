@@ -6,8 +6,9 @@ plan. A second review of the plan later added T1, a review of the first cut on t
 added D1 to D3, a review of the signed-off column added D4 and D5, and a review of the plan
 for the column at pitch added P1 to P5. Each row gives the failing case, its severity, the fix now in the design (or
 why there is none), and the test or run that covers it. Figures in the fix column come from
-schematic runs, and those in the last column from the CI run of 2026-12-20, on the extracted
-core where a bench holds it. Those marked (scratch) come from runs of the block outside the
+schematic runs unless they say otherwise, and those in the last column from the CI run of
+commit 30623c1 on 2026-12-20, on the extracted skim_dac, ctia_core and sample_hold where a
+bench holds them. Those marked (scratch) come from runs of the block outside the
 repository, which no bench repeats. The others come from the bench in the last column.
 
 .. list-table::
@@ -37,7 +38,7 @@ repository, which no bench repeats. The others come from the bench in the last c
      - high
      - Input pair of 120/6 um lvt devices. Below the loop's corner every source is referred
        to vg as a current and weighted by (Tint/Cint)^2.
-     - noise bench (dynamic_range, 67.0 dB at fast), tests of noise_window.py (two 100 kOhm
+     - noise bench (dynamic_range, 67.3 dB at fast), tests of noise_window.py (two 100 kOhm
        resistors give 113.7 uV)
    * - R3
      - A model with a pixel current of 0.5 V / R misses the pixel switch, the op-amp's
@@ -120,19 +121,20 @@ repository, which no bench repeats. The others come from the bench in the last c
        code 59 at typical.
      - low
      - Every bench returns the source's 20 MOhm to the diode's own voltage through a unity
-       follower, so iref is 1.5 uA exactly. The dac bench measures an end-point LSB of
-       11.607 nA at tt (11.581 nA at slow, 11.653 nA at fast), which the datasheet states.
+       follower, so iref is 1.5 uA exactly. The dac bench measured an end-point LSB of
+       11.607 nA at tt on the DAC's schematic, and measures 11.566 nA on the drawn DAC, which
+       the datasheet states.
        The 80 kOhm pixel now ends at code 57 at typical.
-     - dac bench (lsb_na), column bench (codes 57, 163 and 234 at typical)
+     - dac bench (lsb_na), column bench (codes 57, 164 and 235 at typical)
    * - D2
      - The dynamic range was 64.3 dB at the fast corner. The op-amp was 80 % of the noise
        power, and the first stage's NMOS mirror load (12/6 um) alone was 65 %.
      - medium
      - The load is now lvt devices with 10 kOhm of res_high_po in each source, which halves
        its gm against the pair's, and the second stage is four copies of the degenerated load.
-       The PMOS mirrors are 3 um long and Rz is 18 kOhm. The window-weighted budget by block
-       is in the datasheet.
-     - noise bench on the extracted core (dynamic_range and its budget figures), stability
+       The PMOS mirrors are 3 um long and Rz was 18 kOhm (20 kOhm since D4). The
+       window-weighted budget by block is in the datasheet.
+     - noise bench on the extracted cells (dynamic_range and its budget figures), stability
        bench (phase_margin)
    * - D3
      - No document gave the column's area, so a user could not fit it to a pitch.
@@ -140,16 +142,18 @@ repository, which no bench repeats. The others come from the bench in the last c
      - An area table by block and the column's height at a 17 um and a 50 um pitch in the
        datasheet. The drawn cells come from the layout, the rest are estimated from device
        area with a routing factor of 2.5. The column is about 177,000 um^2, 58 % of it the
-       DAC, so it is 10.4 mm tall at 17 um and 3.5 mm at 50 um, and ctia_core must be redrawn
-       narrower for either pitch.
+       DAC, so it was 10.4 mm tall at 17 um and 3.5 mm at 50 um. The column is now drawn at
+       34 um, and the table gives each block's height there, 2.24 mm in all with the DAC,
+       ctia_core and sample_hold drawn.
      - doc/area.py (``make area``) and its tests in tests/test_area.py
    * - D4
      - The extracted core kept 56.98 degrees of phase margin in reset at the fast corner, 2
        over the row, and 56.5 at worst in a 6-sample mismatch run there, against the plan's
        budget of 60 degrees in every case.
      - medium
-     - Cc is now 4.26 pF with 20 kOhm of Rz (was 3.5 pF and 18 kOhm). The redrawn core keeps
-       PM_FIGURES
+     - Cc is now 4.26 pF with 20 kOhm of Rz (was 3.5 pF and 18 kOhm). With every drawn cell
+       extracted, the reset case keeps 73.7, 71.8 and 66.9 degrees at tt, slow and fast, and
+       66.7 degrees at worst over 6 mismatch samples at fast.
      - stability bench, rows phase_margin_budget (60 degrees, every corner) and
        phase_margin_mismatch (55 degrees, 6 samples at fast), on the extracted DAC, CTIA and
        S/H

@@ -160,7 +160,7 @@ def plot_search():
     held_axis.legend(loc="upper left", fontsize=8)
     code_axis.set_ylabel("code")
     code_axis.set_xlabel("time (us)")
-    figure.suptitle("Calibration of three pixels, extracted core, tt (signoff sim column)", fontsize=10)
+    figure.suptitle("Calibration of three pixels, extracted cells, tt (signoff sim column)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/calibration_tt.png", dpi=90)
 
@@ -179,7 +179,7 @@ def plot_dnl():
     axis.axhline(-0.75, color="black", linestyle="--", linewidth=0.6)
     axis.set_xlabel("code")
     axis.set_ylabel("DNL (LSB)")
-    axis.set_title(f"DAC DNL, {len(samples)} mismatch samples, schematic, tt (signoff sim dac)", fontsize=10)
+    axis.set_title(f"DAC DNL, {len(samples)} mismatch samples, extracted DAC, tt (signoff sim dac)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/dac_dnl_tt.png", dpi=90)
 
@@ -200,7 +200,7 @@ def plot_inl():
                   textcoords="offset points", xytext=(8, 0), fontsize=8, va="center")
     axis.set_xlabel("CTIA output (V)")
     axis.set_ylabel("residual (% of 0.9 V)")
-    axis.set_title("CTIA ramp residual from its line, extracted core, tt (signoff sim inl)", fontsize=10)
+    axis.set_title("CTIA ramp residual from its line, extracted cells, tt (signoff sim inl)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/inl_residual_tt.png", dpi=90)
     plt.close(figure)
@@ -243,7 +243,7 @@ def plot_noise():
     budget_axis.set_xlabel("uV rms")
     budget_axis.set_title(f"budget by block, total {math.sqrt(total) * 1e6:.1f} uV rms", fontsize=9)
     budget_axis.tick_params(axis="y", labelsize=8)
-    figure.suptitle(f"Held output noise in a 20 us window, extracted core, {NOISE_CORNER} "
+    figure.suptitle(f"Held output noise in a 20 us window, extracted cells, {NOISE_CORNER} "
                     f"(signoff sim noise)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / f"doc/noise_{NOISE_CORNER}.png", dpi=90)
@@ -275,7 +275,7 @@ def plot_loop_gain():
     phase_axis.axhline(-180, color="black", linestyle="--", linewidth=0.6)
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
-    figure.suptitle(f"CTIA loop gain, extracted core, tt (signoff sim stability), "
+    figure.suptitle(f"CTIA loop gain, extracted cells, tt (signoff sim stability), "
                     f"least margin {margins[least][2]:.1f} deg ({least})", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/loop_gain_tt.png", dpi=90)

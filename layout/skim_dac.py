@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from draw import CUTS, LABELS, LAYERS, PAD, STACK, snap
+from draw import CUTS, LAYERS, PAD, STACK, Block, snap
 
 WIDTH = 34.0
 VSS_RAILS = ((0.0, 0.8), (33.2, 34.0))
@@ -80,28 +80,12 @@ class Sheet:
         self.layout = layout
         self.cell = layout.create_cell(name)
 
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+    box = Block.box
+    label = Block.label
+    cuts = Block.cuts
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, snap(x), snap(y)))
-
-    def cuts(self, layer, x1, y1, x2, y2, pitch=None):
-        """As many cuts as fit inside the box, centred."""
-        size, space = CUTS[layer]
-        pitch = pitch or size + space
-        columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-        rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
-        assert columns > 0 and rows > 0, f"no room for {layer} in {x1, y1, x2, y2}"
-        left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-        bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                self.box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
 
     def via(self, x, y, lower, upper):
         """A stack of single cuts from one layer to another, with a square pad on each."""

@@ -25,58 +25,63 @@ offset for normal reading.
 ## Results
 
 Every figure below comes from `signoff run` on signoff/pitskim.toml and signoff/core.toml in
-CI's `make test` of 2026-12-20 on a clean clone of commit b44dbab, with the bench named. Both
-configurations ended SIGNOFF PASS, and all four planted faults were caught. Corners are tt
-(1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). ctia_core and
-sample_hold are drawn, so every bench that holds them simulates their extracted netlists, with
-the DAC, comparator, pixel switch and bias on their schematics ("extracted core" below). The
-noise figure is an estimate from `.noise` weighted by the integration window, because ngspice
-has no periodic noise analysis.
+CI's `make test` of 2026-12-20 on a clean clone of commit 30623c1, with the bench named. Both
+configurations ended SIGNOFF PASS, and all five planted faults were caught. Corners are tt
+(1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). skim_dac, ctia_core and
+sample_hold are drawn, so every bench that holds them simulates their extracted netlists (the
+DAC's merged a device a bit level), with the comparator, pixel switch and bias on their
+schematics ("extracted cells" below). The noise figure is an estimate from `.noise` weighted
+by the integration window, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Result | Source | Bench and runs |
 |---|---|---|---|---|
-| function_tt: calibrated error, 100 kOhm, typical | +/-32 mV | -7.27 mV | extracted core | column, tt |
-| function: calibrated error, 100 kOhm | +/-32 mV | -7.27 to -4.39 mV | extracted core | column, 3 corners |
-| calibration: 80, 100 and 120 kOhm | +/-32 mV | -12.24 to -0.15 mV | extracted core | column, 3 corners x 3 pixels |
-| calibration_mismatch | +/-32 mV | -16.04 to -1.22 mV | extracted core | column, tt, 10 samples x 3 pixels |
-| inl: CTIA INL, 0.5 to 1.4 V | 0.2 % | 0.0180 % (slow) | extracted core | inl, 3 corners |
-| inl_stretch (gates nothing) | 0.1 % | 0.0180 %, met | extracted core | inl, 3 corners |
-| core_inl: drawn core alone | 0.2 % | 0.0192 % | extracted | core (signoff/core.toml), 3 corners |
-| DRC and LVS of ctia_core and sample_hold | clean, match | clean, match, no waiver | layout | signoff/core.toml |
-| dynamic_range | 63 dB | 67.04 dB (fast) to 70.15 dB | extracted core | noise, 3 corners |
-| phase_margin | 55 deg | 56.98 deg (fast) to 69.45 deg | extracted core | stability, 3 corners |
-| dac_dnl | 0.75 LSB | 0.302 LSB | schematic | dac, tt, 30 samples |
-| dac_monotonic | 0 | 0 | schematic | dac, tt, 30 samples |
-| power | 200 uW | 81.1 uW | extracted core | column, tt |
-| model: model minus transistors | +/-5 mV | -0.32 mV | model against extracted core | model, tt |
+| function_tt: calibrated error, 100 kOhm, typical | +/-32 mV | -6.75 mV | extracted cells | column, tt |
+| function: calibrated error, 100 kOhm | +/-32 mV | -6.75 to -3.49 mV | extracted cells | column, 3 corners |
+| calibration: 80, 100 and 120 kOhm | +/-32 mV | -12.16 to -3.49 mV | extracted cells | column, 3 corners x 3 pixels |
+| calibration_mismatch | +/-32 mV | -12.00 to +1.54 mV | extracted cells | column, tt, 10 samples x 3 pixels |
+| inl: CTIA INL, 0.5 to 1.4 V | 0.2 % | 0.0330 % (fast) | extracted cells | inl, 3 corners |
+| inl_stretch (gates nothing) | 0.1 % | 0.0330 %, met | extracted cells | inl, 3 corners |
+| core_inl: drawn core alone | 0.2 % | 0.0346 % (fast) | extracted | core (signoff/core.toml), 3 corners |
+| DRC and LVS of skim_dac, ctia_core and sample_hold | clean, match | clean, match, no waiver | layout | signoff/core.toml |
+| dynamic_range | 63 dB | 67.26 dB (fast) to 70.33 dB | extracted cells | noise, 3 corners |
+| phase_margin | 55 deg | 66.91 deg (fast) to 73.71 deg | extracted cells | stability, 3 corners |
+| dac_dnl | 0.75 LSB | 0.221 LSB | extracted DAC | dac, tt, 30 samples |
+| dac_monotonic | 0 | 0 | extracted DAC | dac, tt, 30 samples |
+| power | 200 uW | 81.1 uW | extracted cells | column, tt |
+| model: model minus transistors | +/-5 mV | -0.30 mV | model against extracted cells | model, tt |
 | logic_bench: failed checks | 0 | 0 | RTL and model in Icarus | logic |
 | logic_reset: unknown outputs | 0 | 0 | RTL and model in Icarus | logic |
 | flow_violations | 0 | 0 | routed logic | flow |
 | flow_slack_slow | >= 0 ns | 0.723 ns | routed logic | flow, ss 1.60 V 100 C Liberty |
 | flow_slack_fast | >= 0 ns | 0.165 ns | routed logic | flow, ff 1.95 V -40 C Liberty |
-| model_calibration: 401 pixels, 80 to 120 kOhm | +/-32 mV | -15.08 mV (fast) to -12.12 mV | model from extracted-core block runs | model_sweep, 3 corners |
-| sample_hold_ron | 50 kOhm | 17.09 kOhm (slow) | extracted core | sample_hold, 3 corners |
-| sample_hold_pedestal | 2 mV | 0.61 mV (fast) | extracted core | sample_hold, 3 corners |
-| sample_hold_pedestal_temp | 2 mV | 0.71 mV (fast, -40 C) | extracted core | sample_hold, 3 corners x 2 temperatures |
-| sample_hold_droop | 0.5 mV | 0.274 mV (fast) | extracted core | sample_hold, 3 corners |
+| phase_margin_budget | 60 deg | 66.91 deg (fast) | extracted cells | stability, 3 corners |
+| phase_margin_mismatch | 55 deg | 66.66 deg | extracted cells | stability, fast, 6 samples |
+| skim_dac_dnl: drawn DAC alone | 0.75 LSB | 0.221 LSB | extracted | dac (signoff/core.toml), tt, 30 samples |
+| model_calibration: 401 pixels, 80 to 120 kOhm | +/-32 mV | -14.81 mV (fast) to -12.04 mV | model from block runs with the cells extracted | model_sweep, 3 corners |
+| sample_hold_ron | 50 kOhm | 17.09 kOhm (slow) | extracted S/H | sample_hold, 3 corners |
+| sample_hold_pedestal | 2 mV | 0.36 mV (fast) | extracted S/H | sample_hold, 3 corners |
+| sample_hold_pedestal_temp | 2 mV | 0.36 mV (fast, 85 C) | extracted S/H | sample_hold, 3 corners x 2 temperatures |
+| sample_hold_droop | 0.5 mV | 0.264 mV (fast) | extracted S/H | sample_hold, 3 corners |
 | comparator_trip | +/-2.5 mV | 0.015 to 0.054 mV | schematic | comparator, 3 corners |
 | comparator_offset (sigma) | 2.5 mV | 1.36 mV | schematic | comparator, tt, 10 samples |
 | comparator_decide | 100 ns | 1.42 ns (slow) | schematic | comparator, 3 corners |
 | comparator_railed | 0 | 0 | schematic | comparator, 3 corners |
 | comparator_current | 11 uA | 6.12 uA (fast) | schematic | comparator, 3 corners |
-| dac_unit_sigma | 0.01 LSB | 0.0069 LSB | schematic | dac, tt, 30 samples |
-| test_mode_top: held at code 255, 3 us window | 1.4 V | 1.18 V (fast) | extracted core | test_mode, 3 corners |
-| test_mode_carry: code 127 to 128 | 0.25 to 1.75 LSB | 1.25 to 1.40 LSB | extracted core | test_mode, 3 corners |
-| test_mode_readback | 0 | 0 | extracted core | test_mode, 3 corners |
+| dac_unit_sigma | 0.01 LSB | 0.0069 LSB | extracted DAC | dac, tt, 30 samples |
+| test_mode_top: held at code 255, 3 us window | 1.4 V | 1.17 V (fast) | extracted cells | test_mode, 3 corners |
+| test_mode_carry: code 127 to 128 | 0.25 to 1.75 LSB | 1.23 to 1.52 LSB | extracted cells | test_mode, 3 corners |
+| test_mode_readback | 0 | 0 | extracted cells | test_mode, 3 corners |
 
 The first nineteen lines are the specification's rows and checks, locked in
-signoff/pitskim.limits.toml and signoff/core.limits.toml, and the rest are the project's own. The calibrated error is negative by
-design: the search keeps the largest code whose held output stays at or below vref, so the
-result lies up to one LSB (14.6 mV) under it. Every bench also met its rows at four crossed
-corners (slow devices at 85 C, fast ones at -40 C, and the passives against the transistors),
-in scratch runs of `make crossed` recorded in `doc/design_notes.rst`; the model, logic and
-flow benches were not part of those runs. `make model-sweeps` of 2026-12-20 also met the
-model_calibration limit for ten mismatch samples at tt (worst -16.9 mV).
+signoff/pitskim.limits.toml and signoff/core.limits.toml, and the rest are the project's own.
+The calibrated error is mostly negative by design: the search keeps the largest code whose held
+output stays at or below vref, so the result lies up to one LSB (14.6 mV) under it, and the
+comparator's offset can move it a little above. The crossed corners (slow devices at 85 C,
+fast ones at -40 C, and the passives against the transistors) were last run with `make crossed`
+on the earlier drawing of ctia_core and sample_hold, with the DAC on its schematic, as recorded
+in `doc/design_notes.rst`. They have not been rerun on the column at pitch. `make model-sweeps`
+of 2026-12-20 on the column at pitch also met the model_calibration limit for ten mismatch
+samples at tt (worst -18.6 mV).
 
 ## Layout
 
@@ -122,7 +127,7 @@ DAC's extraction.
 | `make crossed` | every bench once at four crossed corners, outside sign-off |
 | `make plots`, `make layout-plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), layout pictures, floorplan table and characteristics table |
 
-`.ci/run` builds everything from a clean clone and runs `make test`, in about 18 minutes on
+`.ci/run` builds everything from a clean clone and runs `make test`, in about 20 minutes on
 8 cores. signoff/pending lists what is not met yet; it is empty, and both configurations end
 SIGNOFF PASS.
 

@@ -116,7 +116,7 @@ def run(corner, bench, schematic):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("benches", nargs="*", help="benches to run (default: every bench)")
+    parser.add_argument("benches", nargs="*", help="benches to run (default: every bench that simulates a corner)")
     parser.add_argument("--corner", action="append", help="one crossing (default: all four)")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--schematic", action="store_true", help="schematics in place of layouts")
@@ -127,8 +127,10 @@ def main():
     write_config(project, limits, corners)
     print(f"wrote {CONFIG}", flush=True)
 
+    # Leave out the logic and flow, which simulate no corner and share one flow folder
     names = [bench["name"] for bench in project["bench"]]
-    benches = args.benches or sorted(names, key=lambda bench: ORDER.index(bench)
+    cornered = [bench["name"] for bench in project["bench"] if "no_corners" not in bench]
+    benches = args.benches or sorted(cornered, key=lambda bench: ORDER.index(bench)
                                      if bench in ORDER else len(ORDER))
     crossing_names = [corner["name"] for corner in corners]
     chosen = args.corner or crossing_names

@@ -535,8 +535,9 @@ column.
 
 .. figure:: layout_ctia_core_amplifier.png
 
-   The lowest 120 um of ctia_core: the bias, vcm and rst pins on the left, out and amp at
-   x = 14 and 15 um, the resistors, and the NMOS load and second stage.
+   The lowest 120 um of ctia_core: the NMOS load and second stage under the Miller
+   capacitor's plate, the res_high_po resistors on the left, and the PMOS devices from
+   86 um up. The pins are on the bottom edge.
 
 .. figure:: layout_sample_hold.png
 

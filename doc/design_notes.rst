@@ -355,7 +355,10 @@ four crossings: slow_hot (ss, 1.71 V, 85 C), fast_cold (ff, 1.89 V, -40 C), slow
 1.71 V, -40 C, res and cap low) and fast_rc_high (ff, 1.89 V, 85 C, res and cap high). It
 writes a scratch configuration under build/crossed and judges each figure by the rows of
 signoff/pitskim.toml, mismatch rows on the nominal draw. The last run, on 2026-12-20 from
-04:24 UTC with the final circuits and the extracted ctia_core and sample_hold, met every row:
+19:29 UTC on the column at pitch (skim_dac with its cascodes, ctia_core and sample_hold drawn
+at 34 um and extracted), met all 84 rows that it judged. The logic and flow benches simulate
+no corner. That run also started them at every crossing, and three of the four flows stopped in
+synthesis because they shared one flow folder, so ``make crossed`` now leaves both out.
 
 .. list-table::
    :header-rows: 1
@@ -366,58 +369,66 @@ signoff/pitskim.toml, mismatch rows on the nominal draw. The last run, on 2026-1
      - slow_rc_low
      - fast_rc_high
    * - Calibrated error, 80, 100, 120 kOhm (mV)
-     - -4.9 to -0.6
-     - -14.6 to -6.9
-     - -11.4 to -0.5
-     - -8.8 to -1.8
+     - -8.6 to -3.8
+     - -6.4 to -2.6
+     - -11.6 to -9.2
+     - -4.9 to -1.4
    * - INL (%)
-     - 0.0265
-     - 0.0111
-     - 0.0172
-     - 0.0143
+     - 0.0372
+     - 0.0198
+     - 0.0196
+     - 0.0344
    * - Dynamic range (dB)
-     - 68.6
-     - 68.6
-     - 68.6
-     - 68.7
+     - 68.8
+     - 68.9
+     - 68.9
+     - 68.8
    * - Phase margin (deg)
-     - 70.7
-     - 58.1
-     - 58.8
-     - 70.6
+     - 79.7
+     - 66.7
+     - 68.3
+     - 78.2
    * - S/H pedestal, -40 and 85 C (mV)
-     - 0.37
-     - 0.71
-     - 0.45
-     - 0.59
+     - 0.23
+     - 0.36
+     - 0.29
+     - 0.27
    * - S/H droop (mV)
-     - 0.21
-     - 0.27
-     - 0.27
-     - 0.21
+     - 0.20
+     - 0.26
+     - 0.26
+     - 0.20
    * - Comparator trip point (mV)
      - 0.015
      - 0.054
      - 0.034
      - 0.024
    * - DAC largest DNL, nominal draw (LSB)
-     - 0.0069
-     - 0.0040
-     - 0.0044
-     - 0.0056
+     - 0.0038
+     - 0.0048
+     - 0.0068
+     - 0.0072
    * - Test mode, 127 to 128 step (LSB)
-     - 1.24
-     - 1.58
-     - 1.44
-     - 1.21
+     - 1.62
+     - 1.45
+     - 1.65
+     - 1.23
+   * - Model, calibrated error of 401 pixels (mV)
+     - -11.7
+     - -15.3
+     - -15.2
+     - -11.7
+
+The test-mode carry at slow_rc_low (1.65 LSB against 1.75) is the thinnest margin at a
+crossing. The run before it, on the first drawing of ctia_core and sample_hold with the DAC on
+its schematic, met every row as well, with the phase margin at 58.1 and 58.8 degrees at
+fast_cold and slow_rc_low, which the larger Miller network of the column at pitch has raised.
 
 Earlier crossed runs, on the first-cut schematics and on the first drawing, met every row with
 the S/H bench's former 1 ns step. The same scratch work found the first drawn S/H at 2.63 mV
 at tt and -40 C, and at 2.9 to 4.2 mV everywhere once the step was capped at 5 ps, at the
 locked corners too. Its fix is the entry "Pedestal of the extracted S/H" above, and the case
-is kept as the row sample_hold_pedestal_temp (-40 and 85 C on every corner). The
-test-mode carry at fast_cold (1.58 LSB against 1.75) and the phase margin at fast_cold
-(58.1 degrees against 55) are the thinnest margins at a crossing. Four stability runs on the
+is kept as the row sample_hold_pedestal_temp (-40 and 85 C on every corner). Four stability runs on the
 extracted core once ended without a figure, because the schematic had changed under a drawing
 that no longer matched it. Every later run matched its drawing.
 

@@ -62,7 +62,10 @@ so that the vss rails of neighbouring columns meet at their common edge.
      - met3
      - 1.20 to 2.00 and 32.00 to 32.80
 
-Devices, plates and each cell's own routing stay between x = 2.40 and 24.00 um.
+Devices, plates and each cell's own routing stay between x = 2.40 and 24.00 um where the lane
+passes. Two columns side by side, each with sample_hold under ctia_core and skim_dac above it,
+passed the kit's KLayout DRC deck with no violation in a scratch run of 2026-12-20. Magic's
+rules were not run on that tiling, and the gap that the pixel switch will fill was left empty.
 
 Through-net lane
 ----------------

@@ -76,10 +76,10 @@ The first nineteen lines are the specification's rows and checks, locked in
 signoff/pitskim.limits.toml and signoff/core.limits.toml, and the rest are the project's own.
 The calibrated error is mostly negative by design: the search keeps the largest code whose held
 output stays at or below vref, so the result lies up to one LSB (14.6 mV) under it, and the
-comparator's offset can move it a little above. The crossed corners (slow devices at 85 C,
-fast ones at -40 C, and the passives against the transistors) were last run with `make crossed`
-on the earlier drawing of ctia_core and sample_hold, with the DAC on its schematic, as recorded
-in `doc/design_notes.rst`. They have not been rerun on the column at pitch. `make model-sweeps`
+comparator's offset can move it a little above. Every bench but the logic and flow also met its rows at
+four crossed corners (slow devices at 85 C, fast ones at -40 C, and the passives against the
+transistors) in a scratch run of `make crossed` on the column at pitch, recorded in
+`doc/design_notes.rst`. `make model-sweeps`
 of 2026-12-20 on the column at pitch also met the model_calibration limit for ten mismatch
 samples at tt (worst -18.6 mV).
 

@@ -124,7 +124,7 @@ DAC's extraction.
 | `make test` | the measurement tests, then `signoff run` on signoff/core.toml (DRC, LVS, the drawn core's INL and the drawn DAC's DNL) and signoff/pitskim.toml (every row of the column) |
 | `make flow` | the search logic through the OpenROAD flow, with its violations and slack |
 | `make model-sweeps` | the model's calibration of 401 pixels at every corner and for ten mismatch samples, its plot and table, and the parameter files in model/ |
-| `make crossed` | every bench once at four crossed corners, outside sign-off |
+| `make crossed` | every bench that simulates a corner once at four crossed corners, outside sign-off |
 | `make plots`, `make layout-plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), layout pictures, floorplan table and characteristics table |
 
 `.ci/run` builds everything from a clean clone and runs `make test`, in about 20 minutes on

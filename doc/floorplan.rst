@@ -22,7 +22,9 @@ The DAC is placed beside ctia_core, above it in the column. It could instead sit
 below a continuous vss plane on metal2 that keeps out's plate from the DAC's wiring. That
 plane adds about 0.61 pF from out to vss (0.142 pF becomes 0.756 pF in a scratch extraction of
 ctia_core drawn with it), and the phase margin in reset at the fast corner falls from 67.9 to
-65.2 degrees (stability bench, scratch runs). Only Cint's 395 um of plates can cover the DAC,
+65.2 degrees (stability bench, scratch runs with ctia_core extracted and the DAC on its
+schematic). With every drawn cell extracted, the column as drawn keeps 66.9 degrees there
+(stability bench, CI run of commit 30623c1). Only Cint's 395 um of plates can cover the DAC,
 so the column would come to about 1.84 mm instead of 2.24 mm, and the DAC would have to give up
 the met2 straps that join its levels, because the plane takes that layer. The column is drawn
 with the DAC beside Cint, 2.24 mm tall, which is over the plan's 1.5 mm goal. The heights
@@ -35,13 +37,13 @@ its tiles) and ctia_core (700 um, of which Cint takes 395 um and the common-cent
 
    * - DAC placement
      - Column height
-     - Phase margin in reset, fast corner
+     - Phase margin in reset, fast corner (scratch runs)
    * - beside Cint (drawn)
      - 2.24 mm
      - 67.9 degrees
    * - under Cint, below a vss plane on metal2
      - about 1.84 mm (estimate)
-     - 65.2 degrees (scratch extraction with the plane)
+     - 65.2 degrees (extraction with the plane)
 
 Supply rails
 ------------

@@ -496,8 +496,8 @@ rails, the lane of through nets and the pins between cells.
      - Contents
    * - skim_dac
      - 34.00 x 1080.55
-     - eight tiles of 0.42/19 um gates in six 19 um poly levels, each level's gates strapped
-       in parallel, the bits in common centroid with dummies at the ends of every tile, and
+     - eight tiles of 0.42/19 um gates in six 19 um poly levels and a ninth of three, each
+       level's gates strapped in parallel, the bits in common centroid with dummies at the ends of every tile, and
        the three 63-copy sinks among them; the steering switches, their cascodes, the fixed
        source and its two 500 um resistors at the lower end, nearest vg
    * - ctia_core

@@ -21,8 +21,8 @@ xdiode2 diode_2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 m=63 mult=63 ad
 * the gate line at the 127 to 128 carry, which moved every bit for the line's 6 us. Now only
 * the short node stepK under the switches swings. The cascode is 0.42/0.5 for bits 0 and 1 and
 * 0.21 x 2^k wide for bits 2 to 7, so that all of them run at about one current density, deep
-* in weak inversion, and hold the stack tops 0.3 to 0.4 V below iref, where the 19 um stacks
-* stay saturated. One small cascode for every bit took the large bits out of saturation
+* in weak inversion, and hold the stack tops at 0.25 to 0.32 V (tt and fast, code 255), where
+* the 19 um stacks stay saturated. One small cascode for every bit took the large bits out of saturation
 * (DNL 2.4 LSB).
 
 * Sink bit 0

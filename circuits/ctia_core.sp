@@ -43,6 +43,8 @@ xrzb nzm nz vss sky130_fd_pr__res_high_po w=0.69 l=21
 xcc nz amp sky130_fd_pr__cap_mim_m3_1 w=20.4 l=103.48
 
 * Integrate on 8 x 2 pF units, bottom plates (c1) on out
+* 20.4 um is the widest plate between the rails' capm keep-out and the lane, and the length
+* brings the eight to the former 16 x 22.2 um units' value within 0.01 %.
 xcint0 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
 xcint1 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465
 xcint2 vg out sky130_fd_pr__cap_mim_m3_1 w=20.4 l=48.465

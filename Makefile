@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pitskim.toml
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+CELLS := skim_dac pixel_switch ctia_core sample_hold comparator column_bias
 
 .PHONY: all rtl column crossed model-sweeps flow layout layout-plots test unit signoff characteristics plots area clean
 
@@ -45,10 +46,13 @@ model-sweeps: rtl layout
 flow:
 	flow/run.sh
 
-# Draws the cells into build/gds, and merges the DAC's extraction that the benches simulate
+# Draws the cells into build/gds and abuts them into column_analog, merges the DAC's
+# extraction that the benches simulate, and has Magic write every cell's LEF
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds
+	$(LAYOUT_PYTHON) layout/column_analog.py build/gds
 	$(PYTHON) layout/dac_netlist.py build/gds/skim_dac.gds build/merged/skim_dac.spice
+	$(PYTHON) layout/lef.py build/lef $(addprefix build/gds/,$(addsuffix .gds,$(CELLS) column_analog))
 
 layout-plots: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds doc
@@ -78,9 +82,10 @@ plots: rtl layout
 	$(SIGNOFF) sim $(CONFIG) stability --corner tt --samples 0
 	$(PYTHON) doc/plots.py calibration dac inl noise loop_gain
 
-# Area table by block, from the layout, the schematics and a Yosys synthesis
+# Area table by block, from the layout, the schematics and a Yosys synthesis, and the pin plan's tables
 area: layout
 	$(LAYOUT_PYTHON) doc/area.py
+	$(PYTHON) layout/pinplan.py doc/pins.rst
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,6 @@
 Pitskim column calibration
 
-.include $ROOT/circuits/ctia.sp
+.include $ROOT/circuits/column_analog.sp
 .include $ROOT/circuits/column.sp
 .model sar_logic_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"])
 
@@ -57,8 +57,12 @@ ccode2 code2 0 50f
 ccode1 code1 0 50f
 ccode0 code0 0 50f
 
+* Solve with KLU, because Sparse's factorisation of the extracted cells' wiring took a third
+* of the run, and KLU gives the same result
+.option klu
+
 .control
-save v(held) v(vref) v(vdd) i(vvdd) v(done) v(stalled) v(blind) v(xcol.out) v(integ)
+save v(held) v(vref) v(vdd) i(vvdd) v(done) v(stalled) v(blind) v(xcol.xana.out) v(integ)
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 200n 297u
 
@@ -96,7 +100,7 @@ echo "power_uw = $&power"
 * waveform on the 200 ns grid, for the datasheet's plot
 let code_wave = (v(code7) gt half)*128 + (v(code6) gt half)*64 + (v(code5) gt half)*32 + (v(code4) gt half)*16
 let code_wave = code_wave + (v(code3) gt half)*8 + (v(code2) gt half)*4 + (v(code1) gt half)*2 + (v(code0) gt half)
-let out_wave = v(xcol.out)
+let out_wave = v(xcol.xana.out)
 let held_wave = v(held)
 linearize held_wave out_wave code_wave
 wrdata column_wave.txt held_wave out_wave code_wave

@@ -25,7 +25,10 @@ vclka clka 0 pulse(0 {vdd} 0.1u 5n 5n 495n 1u)
 xclkbuf clka vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * Device under test, loaded by a logic input
-xdut vddcmp vss inp inn clk ibias out comparator
+* Passing tracks held at vss
+xdut vddcmp vss inp inn clk ibias out
++ vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss comparator
 xoutbuf out vss vss vdd vdd outbuf sky130_fd_sc_hd__buf_2
 
 .option noinit

@@ -11,8 +11,9 @@ import tomllib
 
 PROJECT = pathlib.Path("signoff/pitskim.toml")
 CONFIG = pathlib.Path("build/crossed/crossed.toml")
-WATCHED = ("circuits/ctia_core.sp", "circuits/ctia.sp", "circuits/sample_hold.sp", "circuits/skim_dac.sp",
-           "build/gds/ctia_core.gds", "build/gds/sample_hold.gds", "build/gds/skim_dac.gds")
+CELLS = ("skim_dac", "pixel_switch", "ctia_core", "sample_hold", "comparator", "column_bias")
+WATCHED = (("circuits/ctia.sp", "circuits/column_analog.sp") + tuple(f"circuits/{cell}.sp" for cell in CELLS)
+           + tuple(f"build/gds/{cell}.gds" for cell in CELLS))
 
 # Run the longest benches first, so that the short ones fill the gaps
 ORDER = ("column", "test_mode", "comparator", "inl", "sample_hold", "stability", "dac", "noise")

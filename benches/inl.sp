@@ -64,10 +64,14 @@ xid6 c6 0 0 vdd vdd db6 sky130_fd_sc_hd__inv_2
 xid7 c7 0 0 vdd vdd db7 sky130_fd_sc_hd__inv_2
 
 * Place the bias, the DAC, the pixel on its 2 pF line and the blind pixel
-xbias vdd 0 bias_dac bias_ctia bias_cmp column_bias
+xbias vdd 0 bias_dac bias_ctia bias_cmp vcm held vref rst_sw smp_sw cmp_clk cmp_out
++ iref fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 column_bias
 xdac vdd 0 iref vg bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
 + db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
-xpix vdd 0 pix vg pix_sw test_sw pixel_switch
+xpix vdd 0 pix vg pix_sw test_sw
++ iref bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 pixel_switch
 rbolo pix 0 100k
 cline pix 0 2p
 vblind_src blind_s 0 1.0
@@ -80,13 +84,11 @@ xctia vdd 0 vcm vg out rst_sw bias_ctia
 xsh vdd 0 out held smp_sw vcm bias_ctia rst_sw
 + iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
 + db0 db1 db2 db3 db4 db5 db6 db7 sample_hold
-xcmp vdd 0 held vref cmp_clk bias_cmp cmp_out comparator
+xcmp vdd 0 held vref cmp_clk bias_cmp cmp_out vcm bias_ctia rst_sw smp_sw
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 comparator
 cheld held 0 0.1p
 cdone cmp_out 0 5f
-
-* Estimate the column's wire loads
-cw_vg vg 0 60f
-cw_out out 0 40f
 
 .control
 save v(out) v(rst_sw) v(vg)

@@ -14,12 +14,17 @@ vholdpix vgpix 0 0.5
 * Pixel on its line, through the switch
 rbolo pix 0 100k
 cline pix 0 2p
-xpix vdd 0 pix vgpix pix_sw test_sw pixel_switch
+xpix vdd 0 pix vgpix pix_sw test_sw
++ iref bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 pixel_switch
 
 * DAC with the column bias as its ibias load
 xdac vdd 0 iref vgdac bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
 + db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
-xbias vdd 0 bias_dac bias_ctia bias_cmp column_bias
+* Tracks that only pass the bias are held at vss
+xbias vdd 0 bias_dac bias_ctia bias_cmp 0 0 0 0 0 0 0
++ iref fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 column_bias
 
 * Drive the switches and code bits through kit cells, as the column does
 vlpix lpix 0 {vdd}

@@ -28,14 +28,17 @@ xctia vdd 0 vcm blind out rst_sw bias_ctia
 xsh vdd 0 out held smp_sw vcm bias_ctia rst_sw
 + iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
 + db0 db1 db2 db3 db4 db5 db6 db7 sample_hold
-xcmp vdd 0 held vref cmp_clk_sw bias_cmp cmp_out comparator
+xcmp vdd 0 held vref cmp_clk_sw bias_cmp cmp_out vcm bias_ctia rst_sw smp_sw
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 comparator
 xdac vdd 0 iref blind bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
 + db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
-xpix vdd 0 pix blind pix_sw test_sw pixel_switch
-xbias vdd 0 bias_dac bias_ctia bias_cmp column_bias
-cw_vg blind 0 60f
-cw_out out 0 40f
-cw_held held 0 20f
+xpix vdd 0 pix blind pix_sw test_sw
++ iref bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 pixel_switch
+xbias vdd 0 bias_dac bias_ctia bias_cmp vcm held vref rst_sw smp_sw cmp_clk_sw cmp_out
++ iref fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7 column_bias
 cheld held 0 0.1p
 
 * Two windows on the column's timing, from a settled reset

@@ -24,7 +24,10 @@ xdut vdd vss in held smp vss vss vss
 * Comparator load, held in reset
 vclka clka 0 0
 xclkbuf clka vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-xcmp vdd vss held vref clk ibias out comparator
+* Passing tracks held at vss
+xcmp vdd vss held vref clk ibias out
++ vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss comparator
 xoutbuf out vss vss vdd vdd outbuf sky130_fd_sc_hd__buf_2
 
 * Wire load estimate of the held line outside the block

@@ -1,6 +1,6 @@
 Pitskim column in production test mode
 
-.include $ROOT/circuits/ctia.sp
+.include $ROOT/circuits/column_analog.sp
 .include $ROOT/circuits/column.sp
 .model sar_logic_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"])
 
@@ -63,6 +63,10 @@ ccode3 code3 0 50f
 ccode2 code2 0 50f
 ccode1 code1 0 50f
 ccode0 code0 0 50f
+
+* Solve with KLU, because Sparse's factorisation of the extracted cells' wiring took a third
+* of the run, and KLU gives the same result
+.option klu
 
 .control
 save v(held) v(done) v(integ) v(code7) v(code6) v(code0)

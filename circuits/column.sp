@@ -6,24 +6,12 @@
 + clk rst_n cal integ test tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
 + code7 code6 code5 code4 code3 code2 code1 code0 done stalled
 
-* analog core
-* The blind pixel line is the virtual ground net itself.
-xctia vdd vss vcm blind out rst_sw bias_ctia
-+ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
-+ db0 db1 db2 db3 db4 db5 db6 db7 ctia
-xsh vdd vss out held smp_sw vcm bias_ctia rst_sw
-+ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
-+ db0 db1 db2 db3 db4 db5 db6 db7 sample_hold
-xcmp vdd vss held vref cmp_clk_sw bias_cmp cmp_out comparator
-xdac vdd vss iref blind bias_dac fix_sw d0 d1 d2 d3 d4 d5 d6 d7
-+ db0 db1 db2 db3 db4 db5 db6 db7 pix skim_dac
-xpix vdd vss pix blind pix_sw test_sw pixel_switch
-xbias vdd vss bias_dac bias_ctia bias_cmp column_bias
-
-* wire load estimates
-cw_vg blind vss 60f
-cw_out out vss 40f
-cw_held held vss 20f
+* analog cells, drawn and abutted
+* The cells meet at the pin plan's positions, so their extractions hold every wire between
+* them and no estimate remains here. The drivers' wires to the bottom edge of column_analog
+* lie in the logic's die, which is not drawn yet, and carry no estimate either.
+xana vdd vss vcm vref iref pix blind held rst_sw smp_sw cmp_clk_sw cmp_out
++ fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 column_analog
 
 * logic inputs
 ain [clk rst_n cal integ test cmp_out tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0]

@@ -1,6 +1,10 @@
 * Column bias
 
-.subckt column_bias vdd vss ibias ictia icmp
+.subckt column_bias vdd vss ibias ictia icmp vcm held vref rst smp cmp_clk cmp_out
++ iref fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7
+
+* The drawn cell's extraction brings the wire loads of the three bias lines.
 
 * Take the 1.5 uA that skim_dac sinks
 * Four 0.375 uA units. Low threshold leaves the DAC's sink 0.9 V at the slow corner, and
@@ -31,10 +35,5 @@ xnc4 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 p
 xnc5 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc6 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc7 ictia nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Wire load estimates: the three bias lines run along the column
-cwire_ibias ibias vss 20f
-cwire_ictia ictia vss 20f
-cwire_icmp icmp vss 20f
 
 .ends column_bias

@@ -1,6 +1,8 @@
 * Comparator
 
-.subckt comparator vdd vss inp inn clk ibias out
+.subckt comparator vdd vss inp inn clk ibias out vcm ictia rst smp
++ iref bias_dac fix_sw pix_sw test_sw d0 d1 d2 d3 d4 d5 d6 d7
++ db0 db1 db2 db3 db4 db5 db6 db7
 
 * Bias diode for 1.5 uA, long for matching to the tail
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,10 +14,13 @@ xtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Preamplifier pair, 40 um2 a device for 1.2 mV offset sigma
+* Drawn as two rows of four 5/2 um fingers under held, crossed in common centroid.
 xpre1 pren inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpre2 prep inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Preamplifier loads, 175 kOhm for a gain near 10
+* Each is drawn as 22 segments of 15.91 um joined in met1, the two in rows A B B A. Magic
+* extracts them as res_high_po_0p69, 176 kOhm at 1 V against 165 kOhm for this model (tt).
 xload1 vdd pren vss sky130_fd_pr__res_high_po w=0.69 l=350
 xload2 vdd prep vss sky130_fd_pr__res_high_po w=0.69 l=350
 
@@ -28,6 +33,7 @@ xcapp prep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsatail satail clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * StrongARM input pair, 3.4 mV pair sigma from the kit matching, 0.3 mV at the input
+* Drawn as one row of eight 1/0.5 um fingers in the order A B B A.
 xsain1 sadn prep satail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsain2 sadp pren satail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -65,13 +71,5 @@ xsrp1 outb resetn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xsrp2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsrp3 outb resetn srp vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xsrp4 srp out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-
-* Wire load estimates, equal on both sides
-cwpren pren vss 5f
-cwprep prep vss 5f
-cwlatn latn vss 2f
-cwlatp latp vss 2f
-cwclk clk vss 5f
-cwout out vss 3f
 
 .ends comparator

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ("skim_dac", "ctia_core", "sample_hold")
+CELLS = ("skim_dac", "pixel_switch", "ctia_core", "sample_hold", "comparator", "column_bias")
 
 
 def main(folder, names):

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from draw import Block, snap, spread
+from pinplan import LANE, RAIL_CENTRES, RAILS, WIDTH, edge_pins, frame, lane_x
 
 # Device sizes (um) of circuits/ctia_core.sp. A stack's fingers share drains in pairs, so a
 # device's finger width is w / (2 * pairs); pairs 0 is one finger.
@@ -24,16 +25,12 @@ CINT_UNIT = dict(w=20.4, l=48.465)  # xcint0 to xcint7, top plates vg, bottom pl
 CINT_UNITS = 8
 CINT_GAP = 1.0
 
-# Pin plan of the column (um)
-WIDTH = 34.0
-RAILS = {"vss": [(0.0, 0.8), (33.2, 34.0)], "vdd": [(1.2, 2.0), (32.0, 32.8)]}
-RAIL_TAP = {"vss": 0.4, "vdd": 1.6}
-LANE = ["vss", "iref", "vss", "bias_dac", "vss", "fix_sw", "pix_sw", "test_sw",
-        "d7", "db7", "d6", "db6", "d5", "db5", "d4", "db4", "d3", "db3", "d2", "db2", "d1", "db1", "d0", "db0"]
-LANE_X, LANE_PITCH, LANE_WIDTH = 24.5, 0.34, 0.14
-PINS = {"vcm": 3.0, "ibias": 3.5, "rst": 4.0, "out": 14.0, "amp": 15.0}
-VG_X = 8.0
-RST_X = 4.45
+# Pins of the column's plan, by this cell's port names
+RAIL_TAP = {net: centres[0] for net, centres in RAIL_CENTRES.items()}
+PORTS = {"bias_ctia": "ibias"}
+PINS = {PORTS.get(net, net): x for net, (x, _) in edge_pins("ctia_core", "bottom").items()}
+VG_X = edge_pins("ctia_core", "top")["vg"][0]
+RST_X = edge_pins("sample_hold", "bottom")["rst"][0]
 
 # Plates keep 1.2 um of met3 from the rails (capm.2b_a), so capm starts at 3.4
 PLATE_X = (3.2, 24.0)
@@ -383,21 +380,14 @@ def ctia_core(layout):
     for net, y in (("vss", vss_y), ("vdd", vdd_y)):
         for left, right in RAILS[net]:
             via((left + right) / 2, y, "met3", "met4")
-    lane_vss = [LANE_X + LANE_PITCH * k for k, net in enumerate(LANE) if net == "vss"]
+    lane_vss = [lane_x(k) for k, net in enumerate(LANE) if net == "vss"]
     for x in lane_vss:
         block.lane_tap(x, vss_y)
     trunk(vss_y, 23.6, max(lane_vss))
     via(23.6, vss_y, "met1", "met4")
 
     # Lay the rails and the lane over the whole height, and label the ports
-    for net, spans in RAILS.items():
-        for left, right in spans:
-            box("met3", left, 0.0, right, height)
-            block.label("met3", net, (left + right) / 2, height / 2)
-    for k, net in enumerate(LANE):
-        x = LANE_X + LANE_PITCH * k
-        box("met2", x - LANE_WIDTH / 2, 0.0, x + LANE_WIDTH / 2, height)
-        block.label("met2", net, x, height / 2 + 1.0 * (k % 2))
+    frame(block, height, "ctia_core")
     for net, x in PINS.items():
         block.label("met2", net, x, 0.3)
     block.label("met2", "vg", VG_X, height - 0.3)

@@ -11,8 +11,6 @@ import klayout.lay as lay
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
-# Drawn cells from the array edge, with the gap an undrawn block leaves below each (um)
-COLUMN = (("skim_dac", 20.0), ("ctia_core", 0.0), ("sample_hold", 0.0))
 PIECE = 300.0
 GAP = 12.0
 
@@ -46,28 +44,19 @@ def render(layout, png, pixels, box=None):
 
 
 def column(folder):
-    """The drawn cells in column order, cut into pieces that stand side by side, array edge first."""
+    """column_analog cut into pieces that stand side by side, array edge first."""
     layout = db.Layout()
-    layout.dbu = 0.001
-    stack = layout.create_cell("stack")
-    top = 0.0
-    for name, gap in COLUMN:
-        source = db.Layout()
-        source.read(str(folder / f"{name}.gds"))
-        cell = layout.create_cell(name)
-        cell.copy_tree(source.cell(name))
-        height = cell.dbbox().height()
-        stack.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, top - height)))
-        top -= height + gap
-    stack.flatten(True)
+    layout.read(str(folder / "column_analog.gds"))
+    stack = layout.cell("column_analog")
+    height = stack.dbbox().height()
 
-    # Cut the stack into pieces and set them side by side
+    # Cut the column into pieces and set them side by side
     picture = layout.create_cell("column")
-    pieces = int(-top // PIECE) + 1
+    pieces = int(height // PIECE) + 1
     for k in range(pieces):
-        window = db.DBox(0, -(k + 1) * PIECE, 34.0, -k * PIECE)
+        window = db.DBox(0, height - (k + 1) * PIECE, 34.0, height - k * PIECE)
         piece = layout.clip(stack.cell_index(), window)
-        offset = db.DTrans(k * (34.0 + GAP), (k + 1) * PIECE)
+        offset = db.DTrans(k * (34.0 + GAP), (k + 1) * PIECE - height)
         picture.insert(db.DCellInstArray(piece, offset))
     layout.delete_cell(stack.cell_index())
     picture.flatten(True)
@@ -83,7 +72,8 @@ def cell(folder, name):
 if __name__ == "__main__":
     gds_folder, png_folder = Path(sys.argv[1]), Path(sys.argv[2])
     render(column(gds_folder), png_folder / "layout_column.png", 1000)
-    render(cell(gds_folder, "sample_hold"), png_folder / "layout_sample_hold.png", 600)
+    for name in ("pixel_switch", "sample_hold", "comparator", "column_bias"):
+        render(cell(gds_folder, name), png_folder / f"layout_{name}.png", 600)
     render(cell(gds_folder, "skim_dac"), png_folder / "layout_skim_dac_switches.png", 700,
            db.DBox(0, 0, 34.0, 60.0))
     render(cell(gds_folder, "ctia_core"), png_folder / "layout_ctia_core_amplifier.png", 700,

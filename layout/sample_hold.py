@@ -1,18 +1,21 @@
 # Sample-and-hold layout
 
 from draw import Block, snap
+from pinplan import LANE, RAILS, WIDTH, edge_pins, edge_shields, frame, lane_x
 
-# Column pin plan (um)
-WIDTH = 34.0
-VSS_RAILS = ((0.0, 0.8), (33.2, 34.0))
-VDD_RAILS = ((1.2, 2.0), (32.0, 32.8))
-LANE = ["vss", "iref", "vss", "bias_dac", "vss", "fix_sw", "pix_sw", "test_sw",
-        "d7", "db7", "d6", "db6", "d5", "db5", "d4", "db4", "d3", "db3", "d2", "db2", "d1", "db1", "d0", "db0"]
-LANE_X, LANE_PITCH, LANE_WIDTH = 24.5, 0.34, 0.14
-PASSING = {"vcm": 3.0, "ibias": 3.5, "rst": 4.0}
+# Pins of the column's plan, by this cell's port names
+PORTS = {"bias_ctia": "ibias", "out": "in"}
+TOP = {PORTS.get(net, net): x for net, (x, _) in edge_pins("sample_hold", "top").items()}
+BOTTOM = {PORTS.get(net, net): x for net, (x, _) in edge_pins("sample_hold", "bottom").items()}
+AMP_WIDTH = edge_pins("sample_hold", "top")["amp"][1]
+PASSING = {net: TOP[net] for net in ("vcm", "ibias", "rst")}
 SMP_X = 4.5
-SIGNAL_X = 14.0  # in at the top edge, held at the bottom edge
+SIGNAL_X = TOP["in"]  # in at the top edge, held at the bottom edge
 SHIELD_X = 5.0
+
+# Below the hold capacitor rst, smp and the shield step right to their places under the cell,
+# rst behind a vss track of its own
+RST_STEP_Y, SMP_STEP_Y, SHIELD_STEP_Y, SHIELD_TIE_Y = 1.3, 1.8, 2.3, 0.75
 
 # Device sizes (um) of circuits/sample_hold.sp
 DEVICES = {
@@ -67,18 +70,6 @@ class Column(Block):
 
     def horizontal(self, layer, x1, x2, y, height=0.32):
         self.box(layer, x1, y - height / 2, x2, y + height / 2)
-
-    def frame(self, height):
-        """Rails and the lane, the full height of the cell, labelled."""
-        for net, rails in (("vss", VSS_RAILS), ("vdd", VDD_RAILS)):
-            for left, right in rails:
-                self.box("met3", left, 0, right, height)
-                self.label("met3", net, (left + right) / 2, height / 2)
-        for k, net in enumerate(LANE):
-            x = LANE_X + LANE_PITCH * k
-            self.vertical("met2", x, 0, height, LANE_WIDTH)
-            if net != "vss":
-                self.label("met2", net, x, height / 2)
 
     def mos(self, name, xs, y, gate_side, gate_x=None, contact=True):
         """One finger, source strip centred on xs and drain strip on xs + STRIP, diffusion from y up.
@@ -144,15 +135,31 @@ def sample_hold(layout):
     height = snap(round(ntap_y + 1.8, 1))
 
     # Draw the rails and the lane
-    cell.frame(height)
+    frame(cell, height, "sample_hold")
 
-    # Run vcm, ibias and rst past the cell, smp up to the devices, vss between them and held
-    for net, x in PASSING.items():
-        cell.vertical("met2", x, 0, height, 0.14)
-        cell.label("met2", net, x, 0.5)
-    cell.vertical("met2", SMP_X, 0, n_pads + 0.16, 0.14)
-    cell.label("met2", "smp", SMP_X, 0.5)
-    cell.vertical("met2", SHIELD_X, 0, height, 0.3)
+    # Run vcm and ibias past the cell, rst down from the top edge, smp up to the devices, and
+    # vss between them and held
+    for net in ("vcm", "ibias"):
+        cell.vertical("met2", PASSING[net], 0, height, 0.14)
+        cell.label("met2", net, PASSING[net], 0.5)
+    cell.vertical("met2", PASSING["rst"], RST_STEP_Y - 0.07, height, 0.14)
+    cell.vertical("met2", SMP_X, SMP_STEP_Y - 0.07, n_pads + 0.16, 0.14)
+    cell.vertical("met2", SHIELD_X, SHIELD_STEP_Y - 0.07, height, 0.3)
+
+    # Step rst, smp and the shield to their bottom pins, one level each
+    low_shield, high_shield = edge_shields("sample_hold", "bottom")[:2]
+    for x, step, bottom_x in ((PASSING["rst"], RST_STEP_Y, BOTTOM["rst"]), (SMP_X, SMP_STEP_Y, BOTTOM["smp"]),
+                              (SHIELD_X, SHIELD_STEP_Y, high_shield)):
+        cell.horizontal("met2", x - 0.07, bottom_x + 0.07, step, 0.14)
+        cell.vertical("met2", bottom_x, 0, step + 0.07, 0.14)
+    cell.label("met2", "rst", BOTTOM["rst"], 0.5)
+    cell.label("met2", "smp", BOTTOM["smp"], 0.5)
+
+    # Shield rst from ibias below the step, tied to the other shield under rst and smp
+    cell.vertical("met2", low_shield, 0, SHIELD_TIE_Y + 0.25, 0.14)
+    cell.via1(low_shield, SHIELD_TIE_Y)
+    cell.via1(high_shield, SHIELD_TIE_Y)
+    cell.horizontal("met1", low_shield - 0.145, high_shield + 0.145, SHIELD_TIE_Y)
 
     # Place the columns: inverter, always-on gate, switch, dummy
     inverter, passgate, switch, dummy = 6.2, 8.1, SIGNAL_X, 16.0
@@ -231,6 +238,11 @@ def sample_hold(layout):
     cell.vertical("met2", SIGNAL_X, in_y - 0.16, height, 0.4)
     cell.label("met2", "in", SIGNAL_X, height - 0.3)
 
+    # Join the op-amp output pin of the cell above to in
+    amp_y = snap(height - 0.9)
+    cell.horizontal("met2", SIGNAL_X, TOP["amp"] + AMP_WIDTH / 2, amp_y, 0.3)
+    cell.vertical("met2", TOP["amp"], amp_y - 0.15, height, AMP_WIDTH)
+
     # Gather held below the NMOS and take it to the top plate
     bottoms = [(switch + STRIP, "xswn"), (dummy, "xdmn"), (dummy + STRIP, "xdmn")]
     for x, name in bottoms:
@@ -266,10 +278,10 @@ def sample_hold(layout):
     cell.via1(SHIELD_X, vss_y)
     for k, net in enumerate(LANE):
         if net == "vss":
-            cell.via1(LANE_X + LANE_PITCH * k, vss_y)
+            cell.via1(lane_x(k), vss_y)
 
     # Strap vdd across the top on met3, joining both rails and the well tie
-    cell.box("met3", VDD_RAILS[0][0], vdd_y - 0.5, VDD_RAILS[1][1], vdd_y + 0.5)
+    cell.box("met3", RAILS["vdd"][0][0], vdd_y - 0.5, RAILS["vdd"][1][1], vdd_y + 0.5)
     for x in (10.0, 17.0):
         cell.via(x, vdd_y, "met1", "met3")
 

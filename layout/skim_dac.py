@@ -3,17 +3,15 @@
 import klayout.db as db
 
 from draw import CUTS, LAYERS, PAD, STACK, Block, snap
+from pinplan import LANE_WIDTH, RAILS, lane_x
 
-WIDTH = 34.0
-VSS_RAILS = ((0.0, 0.8), (33.2, 34.0))
-VDD_RAILS = ((1.2, 2.0), (32.0, 32.8))
+VSS_RAILS, VDD_RAILS = RAILS["vss"], RAILS["vdd"]
 VSS_STACK = (0.4, 33.7)
 VDD_STACK = (1.6, 32.4)
 
 # Through-net lane at the bottom edge: k0 to k23, pix_sw and test_sw end below this cell
 LANE = ["vss", "iref", "vss", "ibias", "vss", "fixon", None, None,
         "d7", "db7", "d6", "db6", "d5", "db5", "d4", "db4", "d3", "db3", "d2", "db2", "d1", "db1", "d0", "db0"]
-LANE_WIDTH = 0.14
 VG_X, PIX_X = 8.0, 10.0
 PIX_SHIELDS = (9.6, 10.4)
 VG_SHIELD = 7.3
@@ -326,7 +324,7 @@ def tap(sheet, y):
         sheet.via1(shield, y + 0.205)
 
 
-LANE_X = {net: 24.50 + 0.34 * k for k, net in reversed(list(enumerate(LANE))) if net}
+LANE_X = {net: lane_x(k) for k, net in reversed(list(enumerate(LANE))) if net}
 
 
 def lane(sheet):
@@ -334,7 +332,7 @@ def lane(sheet):
     for k, net in enumerate(LANE):
         if net is None:
             continue
-        x = 24.50 + 0.34 * k
+        x = lane_x(k)
         sheet.label("met2", net, x, 0.1)
         if net == "vss":
             sheet.box("met2", x - LANE_WIDTH / 2, 0.0, x + LANE_WIDTH / 2, 1.0 if k < 3 else 0.5)

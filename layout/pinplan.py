@@ -1,0 +1,159 @@
+# Column pin plan
+
+# Cell width and supply rails on met3 (um)
+WIDTH = 34.0
+RAILS = {"vss": ((0.0, 0.8), (33.2, 34.0)), "vdd": ((1.2, 2.0), (32.0, 32.8))}
+RAIL_CENTRES = {"vss": (0.4, 33.6), "vdd": (1.6, 32.4)}
+
+# Through-net lane on met2, vss shields included
+LANE = ["vss", "iref", "vss", "bias_dac", "vss", "fix_sw", "pix_sw", "test_sw",
+        "d7", "db7", "d6", "db6", "d5", "db5", "d4", "db4", "d3", "db3", "d2", "db2", "d1", "db1", "d0", "db0"]
+LANE_X, LANE_PITCH, LANE_WIDTH = 24.5, 0.34, 0.14
+
+# Lane tracks that a cell ends or starts, so that they are absent from one of its edges
+LANE_ENDS = {
+    "skim_dac": {"top": set(LANE) - {"vss"}, "bottom": {"pix_sw", "test_sw"}},
+    "pixel_switch": {"top": {"pix_sw", "test_sw"}, "bottom": set()},
+    "column_bias": {"top": set(), "bottom": {"bias_dac"}},
+}
+
+# Cells from the array edge down; column_analog stacks them from its bottom edge up
+ORDER = ["skim_dac", "pixel_switch", "ctia_core", "sample_hold", "comparator", "column_bias"]
+
+# Pins at each junction by column net: x of the track's centre and its met2 width
+JUNCTIONS = {
+    ("skim_dac", "pixel_switch"): {"vg": (8.0, 0.40), "pix": (10.0, 0.26)},
+    ("pixel_switch", "ctia_core"): {"vg": (8.0, 0.40)},
+    ("ctia_core", "sample_hold"): {"vcm": (3.0, 0.14), "bias_ctia": (3.5, 0.14), "rst": (4.0, 0.14),
+                                   "out": (14.0, 0.40), "amp": (15.0, 0.30)},
+    ("sample_hold", "comparator"): {"vcm": (3.0, 0.14), "bias_ctia": (3.5, 0.14), "rst": (4.45, 0.14),
+                                    "smp": (4.9, 0.14), "held": (14.0, 0.40)},
+    ("comparator", "column_bias"): {"vcm": (3.0, 0.14), "bias_ctia": (3.5, 0.14), "rst": (4.45, 0.14),
+                                    "smp": (4.9, 0.14), "bias_cmp": (6.0, 0.14), "held": (14.0, 0.40),
+                                    "vref": (16.0, 0.14), "cmp_clk": (20.0, 0.14), "cmp_out": (21.0, 0.14)},
+}
+
+# vss shield tracks on met2 that reach each junction, 0.14 um wide unless SHIELD_WIDTHS says
+# otherwise
+# Below ctia_core, rst runs at 4.45 behind the shield at 4.00, smp beside it, and the shield at
+# 5.35 keeps both switch lines from the cells' own wiring.
+JUNCTION_SHIELDS = {
+    ("skim_dac", "pixel_switch"): [9.6, 10.4],
+    ("pixel_switch", "ctia_core"): [7.2, 8.8],
+    ("ctia_core", "sample_hold"): [],
+    ("sample_hold", "comparator"): [4.0, 5.35, 13.4, 14.6],
+    ("comparator", "column_bias"): [4.0, 5.35, 6.65, 13.4, 14.6, 15.4, 16.6],
+}
+
+SHIELD_WIDTHS = {7.2: 0.30, 8.8: 0.30, 9.6: 0.26, 10.4: 0.26}
+
+# Column ports that enter at the top and bottom edges of column_analog
+TOP_EDGE = {"pix": (10.0, 0.26)}
+BOTTOM_EDGE = {"vcm": (3.0, 0.14), "rst": (4.45, 0.14), "smp": (4.9, 0.14), "held": (14.0, 0.40),
+               "vref": (16.0, 0.14), "cmp_clk": (20.0, 0.14), "cmp_out": (21.0, 0.14)}
+BOTTOM_SHIELDS = [4.0, 5.35, 13.4, 14.6, 15.4, 16.6]
+
+# Keep everything but rails, lane tracks, pins and shields this far from a cell's top and bottom edges
+EDGE_CLEARANCE = 0.5
+
+
+def shield_width(x):
+    return SHIELD_WIDTHS.get(x, 0.14)
+
+
+def lane_x(index):
+    return round(LANE_X + LANE_PITCH * index, 3)
+
+
+def lane_tracks(cell=None, edge=None):
+    """(x, net) of each lane track at a cell's edge, vss shields included."""
+    ends = LANE_ENDS.get(cell, {}).get(edge, set()) if cell else set()
+    return [(lane_x(k), net) for k, net in enumerate(LANE) if net not in ends]
+
+
+def junction(upper, lower):
+    """The pins between two cells that abut, the first above the second."""
+    return JUNCTIONS[(upper, lower)]
+
+
+def neighbours(cell, edge):
+    place = ORDER.index(cell)
+    return (ORDER[place - 1], cell) if edge == "top" else (cell, ORDER[place + 1])
+
+
+def edge_pins(cell, edge):
+    """The pins on one edge of a cell by column net, lane excluded."""
+    if cell == ORDER[0] and edge == "top":
+        return TOP_EDGE
+    if cell == ORDER[-1] and edge == "bottom":
+        return BOTTOM_EDGE
+    return JUNCTIONS[neighbours(cell, edge)]
+
+
+def edge_shields(cell, edge):
+    """The x of each vss shield track that reaches one edge of a cell, lane excluded."""
+    if cell == ORDER[0] and edge == "top":
+        return []
+    if cell == ORDER[-1] and edge == "bottom":
+        return BOTTOM_SHIELDS
+    return JUNCTION_SHIELDS[neighbours(cell, edge)]
+
+
+def frame(block, height, cell=None, label=True):
+    """Draw the rails and the lane tracks that pass a cell from edge to edge, labelled.
+
+    block needs box(layer, x1, y1, x2, y2) and label(layer, text, x, y). Lane tracks that the
+    cell ends or starts are left for the cell to draw."""
+    for net, spans in RAILS.items():
+        for left, right in spans:
+            block.box("met3", left, 0.0, right, height)
+            if label:
+                block.label("met3", net, (left + right) / 2, height / 2)
+    ends = set()
+    for edge in ("top", "bottom"):
+        ends |= LANE_ENDS.get(cell, {}).get(edge, set())
+    for k, net in enumerate(LANE):
+        if net in ends:
+            continue
+        x = lane_x(k)
+        block.box("met2", x - LANE_WIDTH / 2, 0.0, x + LANE_WIDTH / 2, height)
+        if label and net != "vss":
+            block.label("met2", net, x, height / 2 + 1.0 * (k % 2))
+
+
+def table(rows, header):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for k, row in enumerate([header] + rows):
+        lines += [f"   {'*' if j == 0 else ' '} - {cell}" for j, cell in enumerate(row)]
+    return "\n".join(lines) + "\n"
+
+
+def document():
+    """The pin plan as reStructuredText tables, for doc/floorplan.rst."""
+    rows = []
+    lane = [(f"{k}", f"{lane_x(k):.2f}", net) for k, net in enumerate(LANE)]
+    for (upper, lower), pins in JUNCTIONS.items():
+        places = JUNCTION_SHIELDS[(upper, lower)]
+        for net, (x, width) in sorted(pins.items(), key=lambda item: item[1][0]):
+            rows.append((f"{upper} bottom, {lower} top", net, f"{x:.2f}", f"{width:.2f}"))
+        if places:
+            widths = ", ".join(sorted({f"{shield_width(x):.2f}" for x in places}))
+            rows.append((f"{upper} bottom, {lower} top", "vss (shields)", ", ".join(f"{x:.2f}" for x in places), widths))
+    for edge, cell, pins, shields in (("top", ORDER[0], TOP_EDGE, []), ("bottom", ORDER[-1], BOTTOM_EDGE, BOTTOM_SHIELDS)):
+        for net, (x, width) in sorted(pins.items(), key=lambda item: item[1][0]):
+            rows.append((f"column_analog {edge} ({cell} {edge})", net, f"{x:.2f}", f"{width:.2f}"))
+        if shields:
+            rows.append((f"column_analog {edge} ({cell} {edge})", "vss (shields)",
+                         ", ".join(f"{x:.2f}" for x in shields), "0.14"))
+    text = ".. Generated by layout/pinplan.py from the pin plan; do not edit.\n\n"
+    text += table([list(row) for row in lane], ["Lane track", "x (um)", "Net"]) + "\n"
+    text += table([list(row) for row in rows], ["Edge", "Net", "x (um)", "Width (um)"])
+    return text
+
+
+if __name__ == "__main__":
+    import sys
+
+    with open(sys.argv[1], "w") as output:
+        output.write(document())
+    print(f"pinplan: wrote {sys.argv[1]}")

@@ -13,12 +13,14 @@ CONFIGS = (ROOT / "signoff/pitskim.limits.toml", ROOT / "signoff/pitskim.toml", 
            ROOT / "signoff/core.toml")
 NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 
-# Benches that hold drawn cells simulate their extracted netlists, and the rest of the column on
-# its schematics, which signoff reports as a schematic run
-ALL_DRAWN = "extracted DAC, CTIA and S/H, schematic rest"
+# Every analog cell is drawn, so benches simulate extracted cells, and signoff reports a bench
+# that also holds the kit's buffers (the logic's drivers, a clock buffer) as a schematic run
+ALL_DRAWN = "extracted analog cells, kit buffers"
 HOLDING_DRAWN = {"column": ALL_DRAWN, "inl": ALL_DRAWN, "noise": ALL_DRAWN, "stability": ALL_DRAWN,
-                 "test_mode": ALL_DRAWN, "sample_hold": "extracted S/H, schematic rest",
-                 "dac": "extracted DAC, schematic rest"}
+                 "test_mode": ALL_DRAWN, "sample_hold": "extracted S/H and comparator, kit buffers",
+                 "comparator": "extracted comparator, kit buffers", "dac": "extracted DAC, kit buffers",
+                 "pixel_switch": "extracted pixel switch, kit buffers",
+                 "column_bias": "extracted column bias, kit diodes as loads"}
 CORNERS = ("tt", "slow", "fast")
 
 ROWS = (
@@ -44,6 +46,12 @@ ROWS = (
     ("comparator_offset", "Comparator offset sigma"),
     ("comparator_decide", "Comparator decision time"),
     ("comparator_current", "Comparator current"),
+    ("comparator_drawn_offset", "Drawn comparator alone, offset sigma"),
+    ("pixel_switch_ron", "Drawn pixel switch alone, on-resistance"),
+    ("pixel_switch_test_resistor", "Drawn pixel switch alone, test path"),
+    ("column_bias_comparator", "Drawn column bias alone, comparator bias current"),
+    ("column_bias_ctia", "Drawn column bias alone, CTIA bias current"),
+    ("column_idle", "Drawn analog column, idle supply current"),
     ("test_mode_top", "Test mode, held at code 255"),
     ("test_mode_carry", "Test mode, code 127 to 128 step"),
     ("test_mode_readback", "Test mode, codes misread"),
@@ -58,7 +66,7 @@ ROWS = (
 
 # Rows that judge no transistor netlist, with what they judge
 SOURCES = {
-    "model": "model against extracted DAC, CTIA and S/H, schematic rest",
+    "model": "model against extracted analog cells, kit buffers",
     "model_calibration": "model from block runs with the drawn cells extracted",
     "logic_bench": "RTL and model in Icarus",
     "logic_reset": "RTL and model in Icarus",

@@ -8,9 +8,10 @@ blind pixel's for 20 us on 16 pF, a transmission-gate sample-and-hold keeps the 
 closed, the comparator checks the held output against vref after each window, and the search
 logic sets one DAC bit per window, MSB first.
 
-The IP is delivered as one SPICE subcircuit a block with the column top (circuits/), the drawn
-DAC, CTIA core and S/H (layout/), the search logic in SystemVerilog (rtl/) and a real-number
-model of the column for imager simulations (model/).
+The IP is delivered as one SPICE subcircuit a block with the analog column and the column top
+(circuits/), the six drawn analog cells and column_analog with their LEF abstracts (layout/),
+the search logic in SystemVerilog (rtl/) and a real-number model of the column for imager
+simulations (model/).
 
 Ports
 -----
@@ -482,11 +483,11 @@ Layout
 ------
 
 The column is drawn 34 um wide, two pitches of a 17 um array read out at both ends, so that
-it tiles under the array. skim_dac, ctia_core and sample_hold are drawn by the klayout.db
-scripts in layout/ (``make layout``) and pass KLayout's and Magic's DRC and an LVS match with
-no waiver (``signoff run signoff/core.toml``). The comparator, pixel switch, column bias and
-the logic's die are not drawn yet. doc/floorplan.rst gives the order of the blocks, the supply
-rails, the lane of through nets and the pins between cells.
+it tiles under the array. The six analog cells are drawn by the klayout.db scripts in layout/
+(``make layout``), which also abuts them into column_analog, and every one of the seven passes
+KLayout's and Magic's DRC and an LVS match with no waiver (``signoff run signoff/core.toml``).
+The search logic's die is not drawn at pitch yet. doc/floorplan.rst gives the order of the
+blocks, the supply rails, the pin plan and where each port enters.
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +501,10 @@ rails, the lane of through nets and the pins between cells.
        level's gates strapped in parallel, the bits in common centroid with dummies at the ends of every tile, and
        the three 63-copy sinks among them; the steering switches, their cascodes, the fixed
        source and its two 500 um resistors at the lower end, nearest vg
+   * - pixel_switch
+     - 34.00 x 16.60
+     - the 100 kOhm test resistor in 13 folded segments, the pixel switch on vg and the test
+       switch at its foot
    * - ctia_core
      - 34.00 x 699.92
      - Cint as eight 2 pF plates in the top 395 um, with the lane of through nets beside them;
@@ -508,23 +513,36 @@ rails, the lane of through nets and the pins between cells.
    * - sample_hold
      - 34.00 x 40.50
      - the 1 pF hold capacitor below one NMOS and one PMOS row
+   * - comparator
+     - 34.00 x 83.50
+     - the preamplifier pair in common centroid at the bottom, the StrongARM pair, latch and
+       SR latch mirror-symmetric above it, and the matched load resistors under both 100 fF
+       caps at the top
+   * - column_bias
+     - 34.00 x 85.83
+     - the PMOS mirror's units interleaved in five rows of two, and the NMOS mirror's nine units
+       in one column with the diode in the middle
+   * - column_analog
+     - 34.00 x 2006.90
+     - the six cells abutted in column order, skim_dac at the array edge
 
 Every bench that holds a drawn cell simulates its extraction (capacitance only). The DAC's
 extraction is merged by layout/dac_netlist.py: Magic extracts every gate, and the parallel
 gates of one level become one device with m = mult = 2^k, as in the schematic, so that the
 kit's mismatch still sees 2^k units. signoff checks the merged netlist against the schematic
-and against Magic's capacitance.
+and against Magic's capacitance. column_analog's own row simulates Magic's flat extraction,
+unmerged DAC included.
 
 Nothing runs under or over Cint's plates, and the through nets take the lane beside them
 with a vss track on the plates' side, so the extraction of ctia_core carries their
-capacitance. amp and out are separate pins of ctia_core, joined by the ctia wrapper in the
-column.
+capacitance. amp and out are separate pins of ctia_core, joined in sample_hold in the column
+and by the ctia wrapper in the block benches.
 
 .. figure:: layout_column.png
 
-   The drawn column from the array edge, cut into 300 um pieces set side by side (picture by
-   ``make layout-plots``): skim_dac in the first pieces, then a gap where the pixel switch
-   will sit, ctia_core with Cint's plates first, and sample_hold at the end. The lane of
+   column_analog from the array edge, cut into 300 um pieces set side by side (picture by
+   ``make layout-plots``): skim_dac in the first pieces, then the pixel switch, ctia_core with
+   Cint's plates first, sample_hold, the comparator and column_bias at the end. The lane of
    through nets is the band of tracks on the right of every cell below the DAC's switches.
 
 .. figure:: layout_skim_dac_switches.png
@@ -532,6 +550,11 @@ column.
    The lowest 60 um of skim_dac: the code lines entering at the bottom edge and ending in
    the steering switches, the row of cascodes above them, the fixed source's two PMOS
    devices, and the segmented resistors at the top.
+
+.. figure:: layout_pixel_switch.png
+
+   pixel_switch, with the test resistor's segments below the two switches, and vg straight
+   through at x = 8 um.
 
 .. figure:: layout_ctia_core_amplifier.png
 
@@ -543,21 +566,76 @@ column.
 
    sample_hold, with the hold capacitor below its two rows of switches and dummies.
 
+.. figure:: layout_comparator.png
+
+   The comparator: the preamplifier pair at the bottom, the StrongARM and latch rows above
+   it, and the load resistors under the two caps at the top.
+
+.. figure:: layout_column_bias.png
+
+   column_bias: the PMOS mirror's rows and the NMOS mirror's column.
+
+Integration
+-----------
+
+An imager places column_analog from its LEF abstract, build/lef/column_analog.lef, which Magic
+writes from the GDS in ``make layout``. The abstract gives the cell's size, each port as a pin
+on its own metal with its net's name, and all other metal as obstruction, and signoff checks
+it against the layout. Every drawn cell has its own LEF beside it. The logic and its drivers
+are not part of column_analog, and circuits/column.sp shows how they connect.
+
+Place one column_analog under every two pixel columns of a 17 um array read out at both ends,
+with its top edge towards the array, and abut neighbouring columns at x = 0 and 34 um. The
+rails are symmetric about the column's centre line, so a column may also be mirrored, and the
+vss rails of neighbours meet on their common edge. Connect vdd and vss to the met3 rails along
+both long edges, and the ports as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pin
+     - Connection
+   * - vdd, vss
+     - met3 rails at x = 0 to 2 and 32 to 34 um
+     - the imager's supply, from above or at the column's ends
+   * - pix
+     - met2, top edge, x = 10.00 um
+     - the array's column line
+   * - blind
+     - met2 on vg, x = 8.00 um, 926.35 um above the bottom edge
+     - the blind pixel's line. This pin lies inside the cell and the abstract obstructs the
+       metal above it, so join it in the layout (a wrapper cell over column_analog), not with a
+       router
+   * - vcm, vref, iref
+     - met2, bottom edge
+     - the shared references, each column's iref from its own source
+   * - held
+     - met2, bottom edge, x = 14.00 um
+     - the imager's readout, 0.1 pF at most
+   * - rst, smp, cmp_clk, fix_sw, pix_sw, test_sw, d7 to d0, db7 to db0
+     - met2, bottom edge
+     - the drivers of circuits/column.sp, one kit buffer or inverter a line
+   * - cmp_out
+     - met2, bottom edge, x = 21.00 um
+     - the search logic's comparator input
+
+doc/pins.rst lists the x of every pin. A port enters as a 0.14 um met2 track (held 0.40 um and pix 0.26 um),
+so tap it at the edge with a track of the same width, and keep switch lines off vcm, vref and
+iref with a vss track between them, as the column does inside.
+
 Area
 ----
 
-At 34 um the column's height is the figure to minimise. The table takes skim_dac, ctia_core
-and sample_hold from the bounding box of their layout (``make area`` after ``make layout``).
-The other analog blocks are estimated from their schematics: each device's footprint (a MOS
-with its contacted diffusion, poly end caps and diffusion spacing, a res_high_po with its two
-2.2 um heads, a MIM plate with its spacing) times 2.5 for wiring, taps, guard rings and
-dummies, over the column's width. The search logic and the column's kit buffers are the
-standard-cell area of a Yosys synthesis on sky130_fd_sc_hd at 40 % utilization in a 28 um die
-beside the lane.
+At 34 um the column's height is the figure to minimise. The table takes every analog block
+from the bounding box of its layout (``make area`` after ``make layout``), and checks that
+column_analog is as tall as its six cells. The search logic and the column's kit buffers are
+the standard-cell area of a Yosys synthesis on sky130_fd_sc_hd at 40 % utilization in a 28 um
+die beside the lane, an estimate until the logic is routed at pitch.
 
 .. include:: area.rst
 
-The column is 2.24 mm tall as drawn and estimated (``make area`` of 2026-12-20), over the
-1.5 mm goal. The DAC and ctia_core set it. Placing the DAC under Cint, below a vss plane on
-metal2, would save about 0.4 mm at the cost of 2.7 degrees of phase margin, as described in
+The column is 2.21 mm tall with the logic estimated (``make area``), over the 1.5 mm goal.
+The DAC and ctia_core set it. Placing the DAC under Cint, below a vss plane on metal2, would
+save about 0.4 mm at the cost of 2.7 degrees of phase margin, as described in
 doc/floorplan.rst.

@@ -289,6 +289,61 @@ Segmented resistors of the fixed source
    model is a plain resistor whose body and heads make thermal noise in ``.noise``. Its
    ``isnoisy=no`` appears only in commented-out lines.
 
+Analog column drawn
+-------------------
+
+These failures were met while drawing the comparator, the pixel switch and column_bias to the
+pin plan (layout/pinplan.py), abutting the six cells into column_analog and redrawing
+sample_hold's lower pins. Figures are from scratch runs of the extracted cell at the named
+corner unless a CI run is named.
+
+Comparator tripped at -2.41 mV
+   In the first drawing the clock coupled 0.81 fF into prep and nothing into pren, and prep's
+   met3 climbed through the latch and SR rows, picking up the switching nodes unevenly. pren
+   and prep now climb on the left past the tail, one on met3 and one on met4, and reach only
+   the input row, while the clock takes the latch's axis of symmetry. The trip point became
+   0.72 mV.
+
+Comparator's channel tracks at different heights
+   The remaining 0.46 mV came from a StrongARM pair in two rows, which put pren's and prep's
+   tracks at different heights next to satail. The pair is one mirrored row (A B B A), the
+   tracks are packed in mirrored spans with sadn and sadp nearest the row, and a vss track
+   separates satail from pren and prep. The trip point is 0.034, -0.054 and 0.200 mV at tt,
+   slow and fast.
+
+Rails in two pieces
+   The pixel switch uses no vdd, and the comparator's right vdd rail had no tie, so LVS found
+   a vdd port open in each. A met4 strap joins the pixel switch's rails (0.076 fF to vg,
+   against 0.145 fF on met3), and a met3 strap across the comparator's top joins its own.
+
+Test resistor's heads
+   Drawn as 13 folded segments of the schematic's single 211.2 um device, the test resistor
+   extracted 106.6 kOhm at tt, because each segment's heads and end extension add about
+   548 Ohm. The segments are now 15.13 um, and the schematic holds the same 13 segments, so
+   the test path is 99.8 kOhm at tt, 108.7 at slow and 89.3 at fast with the switch
+   (pixel_switch bench).
+
+Bias coupling around a narrow shield
+   A first 2 um met1 vss strip under cmp_clk and cmp_out in column_bias still let 0.94 fF
+   from cmp_clk and 1.8 fF from held reach the bias line around its edges. A met1 vss cover
+   now spans the gate areas between the met1 lines, with the two output lines under the vss
+   tracks at 13.4 and 14.6 to 15.4 um, and the couplings are 0.05 and 0.08 fF. The cover keeps
+   0.45 um from every met1 line for the wide-metal spacing rule.
+
+Reset line beside the CTIA's bias line in the S/H
+   rst ran 0.5 um from ibias for sample_hold's 40.5 um. Moving only the lower pins to
+   x = 4.45 um behind a vss track left core_inl at 0.0342 % at fast, against 0.0346 % in the
+   CI run of commit 30623c1. rst now steps to 4.45 um 0.8 um below the top edge and runs
+   behind the vss track through the whole cell, with smp at 4.90 um and the cell's shield at
+   5.35 um, and the hold capacitor moved 0.35 um right. core_inl is 0.0208, 0.0200 and
+   0.0230 % at tt, slow and fast (core bench).
+
+Column runs spent a third in factorisation
+   With every analog cell extracted, the column deck carries about 2,100 wiring capacitors,
+   and Sparse's factorisation took 36 of a column run's 115 s of CPU at tt. The column and
+   test-mode decks now solve with KLU, which took 78 s for the same run and gave the same
+   calibrated error to 0.1 uV.
+
 Comparator
 ----------
 

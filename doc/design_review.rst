@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. A second review of the plan later added T1, a review of the first cut on transistors
-added D1 to D3, a review of the signed-off column added D4 and D5, and a review of the plan
-for the column at pitch added P1 to P5. Each row gives the failing case, its severity, the fix now in the design (or
+added D1 to D3, a review of the signed-off column added D4 and D5, a review of the plan
+for the column at pitch added P1 to P5, and a review of the plan for the whole column drawn
+added Q1 to Q5. Each row gives the failing case, its severity, the fix now in the design (or
 why there is none), and the test or run that covers it. Figures in the fix column come from
 schematic runs unless they say otherwise, and those in the last column from the CI run of
 commit 30623c1 on 2026-12-20, on the extracted skim_dac, ctia_core and sample_hold where a
@@ -206,3 +207,51 @@ repository, which no bench repeats. The others come from the bench in the last c
      - The 8 pF mode will come only with the centred search and with its own rows for the
        calibrated error and the dynamic range.
      - none yet, because the gain mode is not built
+   * - Q1
+     - The stock sky130hd power grid needs a core about 28.7 um wide and stops the flow with
+       PDN-0185 in the 24 um core that the column leaves, and the pin plan put 19 of the
+       logic's outputs inside the lane at a 0.34 um pitch that the flow's 0.46 um pin grid
+       can't hold.
+     - high
+     - The flow will get its own power-grid script sized to the die, and the logic's pins
+       will sit inside the die on the 0.46 um grid, with a jog between vss tracks to the lane.
+       Not built yet: the logic is still routed in a die of the flow's own shape.
+     - none yet, because the logic's die at pitch is not built
+   * - Q2
+     - The column with its routed logic, checked by the KLayout deck alone, passes with the
+       logic's supplies joined to no rail or with d3 and db3 on each other's tracks, and every
+       bench still passes because the benches simulate column.sp.
+     - high
+     - The whole column will be one drawn cell with LVS against column_analog and the flow's
+       netlist. Today column_analog, the six analog cells abutted by layout/column_analog.py,
+       passes DRC in both decks and LVS against circuits/column_analog.sp, so the joins
+       between the analog cells and every lane track down to the bottom edge are proven.
+       The logic's part is not built yet.
+     - LVS of column_analog (signoff/core.toml); the whole column's LVS is not built yet
+   * - Q3
+     - Each code line runs about 1,000 um of met2 from the logic to a 0.5/0.5 um steering
+       gate, a side-area ratio near 2,800 against the kit's 400, and signoff runs no antenna
+       rules.
+     - medium
+     - The kit's antenna diode at the gate end of every lane net, and Magic's antenna check
+       of the whole column as the project's own check. Not built yet, because the lane's
+       wires from the logic are not drawn.
+     - none yet, because the whole column is not built
+   * - Q4
+     - In a clean clone nothing routes the logic before signoff/core.toml runs, and a row on
+       an extraction that holds Magic's unmerged DAC costs about 4 s of CPU a simulated
+       microsecond of switching.
+     - medium
+     - column_analog is assembled by ``make layout``, and its row column_idle simulates
+       Magic's flat extraction, unmerged DAC included, with nothing switching, over 120 us.
+       Routing the logic in ``make layout`` is not built yet.
+     - row column_idle (signoff/core.toml); the logic's part is not built yet
+   * - Q5
+     - rst 0.5 um from ibias, with no room for a shield, drawn on through the comparator and
+       the bias, would couple 14 to 18 fF and bring the drawn core's INL towards 0.1 %.
+     - low
+     - From sample_hold's lower edge down, rst runs at x = 4.45 um behind a vss track at
+       4.00 um, with smp at 4.90 um and a second vss track at 5.35 um, through the comparator
+       and column_bias. Inside sample_hold the 40.5 um beside ibias remain.
+     - rows core_inl and inl on the extracted cells, and LVS of sample_hold, comparator and
+       column_bias with the pins of doc/pins.rst

@@ -6,43 +6,45 @@ stack along it. Every cell is drawn exactly 34 um wide, with its supply rails on
 edges and its through nets on fixed tracks, so that cells abut along the column and columns
 abut side by side. The column's height is the figure to keep small.
 
+The six analog cells are drawn, and ``make layout`` abuts them into column_analog, the cell
+that column.sp instantiates. The search logic and its drivers are not drawn at pitch yet.
+
 Order and height
 ----------------
 
 From the array edge, the blocks follow each other as in the table. vg stays short because the
 DAC's steering switches, the pixel switch and the CTIA input meet at one place, and out, held
-and the clocks stay on the far side of the CTIA from vg. The heights of drawn cells come from
-their layout, and the others are estimates from their schematics (device footprints times 2.5
-for routing, and the logic's standard cells at the flow's 40 % utilization in a 28 um die).
-Regenerate the table with ``make area``.
+and the clocks stay on the far side of the CTIA from vg. Every analog height comes from its
+layout, and the logic's is an estimate (its standard cells at the flow's 40 % utilization in
+a 28 um die). Regenerate the table with ``make area``.
 
 .. include:: area.rst
+
+The column is over the plan's 1.5 mm goal, and the DAC (1,081 um, with the substrate ties that
+Magic's latch-up rule needs in its tiles) and ctia_core (700 um, of which Cint takes 395 um and
+the common-centroid input pair 119 um) set it. The three cells drawn last add 186 um, against
+the 213 um first estimated from their schematics.
 
 The DAC is placed beside ctia_core, above it in the column. It could instead sit under Cint,
 below a continuous vss plane on metal2 that keeps out's plate from the DAC's wiring. That
 plane adds about 0.61 pF from out to vss (0.142 pF becomes 0.756 pF in a scratch extraction of
 ctia_core drawn with it), and the phase margin in reset at the fast corner falls from 67.9 to
 65.2 degrees (stability bench, scratch runs with ctia_core extracted and the DAC on its
-schematic). With every drawn cell extracted, the column as drawn keeps 66.9 degrees there
-(stability bench, CI run of commit 30623c1). Only Cint's 395 um of plates can cover the DAC,
-so the column would come to about 1.84 mm instead of 2.24 mm, and the DAC would have to give up
-the met2 straps that join its levels, because the plane takes that layer. The column is drawn
-with the DAC beside Cint, 2.24 mm tall, which is over the plan's 1.5 mm goal. The heights
-that set it are the DAC (1,081 um, with the substrate ties that Magic's latch-up rule needs in
-its tiles) and ctia_core (700 um, of which Cint takes 395 um and the common-centroid input pair
-119 um).
+schematic). Only Cint's 395 um of plates can cover the DAC, so the column would be about
+0.40 mm shorter, and the DAC would have to give up the met2 straps that join its levels,
+because the plane takes that layer.
 
 .. list-table::
    :header-rows: 1
 
    * - DAC placement
-     - Column height
+     - Column height with the logic estimated
      - Phase margin in reset, fast corner (scratch runs)
    * - beside Cint (drawn)
-     - 2.24 mm
+     - 2.21 mm
      - 67.9 degrees
    * - under Cint, below a vss plane on metal2
-     - about 1.84 mm (estimate)
+     - about 1.81 mm (estimate)
      - 65.2 degrees (extraction with the plane)
 
 Supply rails
@@ -65,12 +67,17 @@ so that the vss rails of neighbouring columns meet at their common edge.
      - 1.20 to 2.00 and 32.00 to 32.80
 
 Devices, plates and each cell's own routing stay between x = 2.40 and 24.00 um where the lane
-passes. Two columns side by side, each with sample_hold under ctia_core and skim_dac above it,
-passed the kit's KLayout DRC deck with no violation in a scratch run of 2026-12-20. Magic's
-rules were not run on that tiling, and the gap that the pixel switch will fill was left empty.
+passes. Within 0.5 um of a cell's top and bottom edges there is nothing but the rails, the lane,
+the pins and the vss shield tracks of the pin plan, so that any two neighbours abut cleanly.
+column_analog passes both DRC decks as one cell in ``signoff run signoff/core.toml``. Two
+columns side by side were checked in scratch runs only, for pieces of each junction in both
+decks.
 
-Through-net lane
-----------------
+Pin plan
+--------
+
+The pin plan is defined once, in layout/pinplan.py, and every cell draws its rails, lane and
+edge pins from it. The tables below are generated from it (``make area``).
 
 Twenty-one nets run from the logic and the bias at the bottom of the column to the pixel switch
 and the DAC at the top, past the CTIA's plates. They take a lane of met2 tracks beside the
@@ -78,96 +85,40 @@ plates, 0.14 um wide at a 0.34 um pitch, with a vss track on the plates' side an
 both sides of iref and the DAC's bias line. iref's gate line carries about 90 pF with no other
 filter, so a code line that coupled 0.1 pF onto it would move every bit's current by about 1 %.
 Every cell that the lane passes draws its tracks from edge to edge and has them as ports of its
-schematic, so its extraction and every bench that holds it see their capacitance. A track
-ends in the cell that uses it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Track
-     - x (um)
-     - Net
-     - Ends in
-   * - 0
-     - 24.50
-     - vss (shield)
-     - every cell
-   * - 1
-     - 24.84
-     - iref
-     - skim_dac
-   * - 2
-     - 25.18
-     - vss (shield)
-     - every cell
-   * - 3
-     - 25.52
-     - bias_dac
-     - skim_dac (its ibias port)
-   * - 4
-     - 25.86
-     - vss (shield)
-     - every cell
-   * - 5
-     - 26.20
-     - fix_sw
-     - skim_dac (its fixon port)
-   * - 6
-     - 26.54
-     - pix_sw
-     - pixel_switch
-   * - 7
-     - 26.88
-     - test_sw
-     - pixel_switch
-   * - 8 to 23
-     - 27.22 to 32.32
-     - d7, db7, d6, db6 and so on to d0, db0
-     - skim_dac
-
-Track k lies at x = 24.50 + 0.34 k um.
-
-Pins between cells
-------------------
+schematic, so its extraction and every bench that holds it see their capacitance. pix_sw and
+test_sw end in the pixel switch, the code lines, fix_sw and iref in the DAC, and bias_dac
+starts in column_bias.
 
 The nets that join neighbouring cells leave and enter them as met2 stubs that reach the cell
-edge, labelled on met2.
+edge, labelled on met2. Below ctia_core, rst runs at x = 4.45 um behind a vss track at 4.00 um,
+away from the CTIA's bias line at 3.50 um, and smp beside it, with a second vss track at
+5.35 um between both switch lines and the cells' own wiring. held and vref run between vss
+tracks, and cmp_clk and cmp_out lie 4 um and more from them.
+
+.. include:: pins.rst
+
+Column ports
+------------
+
+Every port of column_analog is labelled where it enters, and its LEF (``make layout`` writes
+build/lef/column_analog.lef) has the same pins.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edge
-     - Net
-     - x (um)
-     - Note
-   * - skim_dac top and bottom
-     - pix
-     - 10.00
-     - passes the DAC between vss tracks
-   * - skim_dac bottom, ctia_core top
-     - vg
-     - 8.00
-     - 0.40 um wide, between vss shields
-   * - ctia_core bottom, sample_hold top
-     - out (in of sample_hold)
-     - 14.00
-     - 0.40 um wide
-   * - ctia_core bottom
-     - amp
-     - 15.00
-     - joined to out at the column level
-   * - ctia_core bottom, sample_hold top and bottom
-     - vcm, ibias, rst
-     - 3.00, 3.50, 4.00
-     - pass sample_hold
-   * - sample_hold bottom
-     - smp
-     - 4.50
-     -
-   * - sample_hold bottom
-     - held
-     - 14.00
-     - 0.40 um wide
+   * - Port
+     - Enters at
+   * - vdd, vss
+     - the met3 rails, along both long edges
+   * - pix
+     - the top edge (the array's), x = 10.00 um, between the DAC's vss tracks
+   * - blind
+     - vg, on met2 at x = 8.00 um where the DAC meets the pixel switch, 926.35 um above the
+       bottom edge, reached from above
+   * - vcm, rst, smp, held, vref, cmp_clk, cmp_out
+     - the bottom edge, at the x of the pin plan
+   * - iref, fix_sw, pix_sw, test_sw, d7 to d0, db7 to db0
+     - the bottom edge, on their lane tracks
 
 Inside the drawn cells
 ----------------------
@@ -187,6 +138,13 @@ Inside the drawn cells
        poly levels and 46 diffusion columns, with one more tile of three levels on top. pix
        runs the full height at x = 10.00 um between vss tracks at 9.60 and 10.40 um, and a
        vss track at 7.30 um runs beside vg up to the first tap strip.
+   * - pixel_switch
+     - 34.00 x 16.60
+     - The test resistor's 13 folded segments fill most of the cell, and the pixel switch and
+       the test switch sit in the top 3.3 um. vg runs straight from edge to edge at x = 8.00 um
+       and is the middle strip of the pixel switch's two fingers, so it carries 0.58 um^2 of
+       diffusion. pixon and teston leave their lane tracks on met1 and stay 3 um or more
+       from vg.
    * - ctia_core
      - 34.00 x 699.92
      - Cint's eight plates fill the top 395 um between x = 3.4 and 23.8 um, with vg taken
@@ -195,10 +153,24 @@ Inside the drawn cells
        pin at once and climbs at x = 4.45 um, and a vss track takes its place beside ibias.
    * - sample_hold
      - 34.00 x 40.50
-     - The hold capacitor sits below one NMOS row and one PMOS row. A vss track 0.30 um wide
-       at x = 5.00 um separates vcm, ibias, rst and smp from the rest of the cell.
+     - The hold capacitor sits below one NMOS row and one PMOS row. rst steps from its top pin
+       at 4.00 um to 4.45 um just below the top edge and runs behind a vss track at 4.00 um,
+       with smp at 4.90 um and a vss track 0.30 um wide at 5.35 um between them and the rest
+       of the cell. The op-amp's pin (amp) is joined to in near the top edge.
+   * - comparator
+     - 34.00 x 83.50
+     - The preamplifier pair sits at the bottom as two rows of four 5/2 um fingers in common
+       centroid under held, and vref reaches its gates after 1.5 um between its shields.
+       Above it are the tail and bias on the left and, mirror-symmetric about x = 19.55 um,
+       the StrongARM pair in one A B B A row, the latch, its buffers and the SR latch, with
+       the clock climbing the axis on met3. The two load resistors (22 segments each, in
+       A B B A rows) sit at the top under both 100 fF plates.
+   * - column_bias
+     - 34.00 x 85.83
+     - The PMOS mirror is five rows of two 8/8 um units (xpd, xpc, the xpn stack, xpc, xpd), so
+       that the diode and the comparator's source share a centroid. The NMOS mirror is one
+       column of nine 4/16 um units, four of xnc on each side of xnd. A met1 vss cover keeps
+       the switch lines that pass the cell off the bias lines.
 
-In sample_hold, rst still runs 0.5 um from ibias for the cell's 40.5 um (3.1 fF), which raises
-the drawn core's INL from 0.020 to 0.035 % (scratch run with both cells extracted). A vss
-track between the two, with rst moved to x = 4.45 um as in ctia_core, would remove it when
-the cells below the S/H are drawn.
+Each cell's extraction holds its own wiring, and the pins of neighbours meet at the same x, so
+column.sp carries no estimated wire load between the analog cells.

@@ -56,6 +56,10 @@ BOTTOM_SHIELDS = [4.0, 5.35, 13.4, 14.6, 15.4, 16.6]
 # Keep everything but rails, lane tracks, pins and shields this far from a cell's top and bottom edges
 EDGE_CLEARANCE = 0.5
 
+# met2 spacing, and the band left of the lane where the pins and shields must lie
+MET2_SPACE = 0.14
+PIN_BAND = (2.4, 24.2)
+
 
 def shield_width(x):
     return SHIELD_WIDTHS.get(x, 0.14)
@@ -121,6 +125,28 @@ def frame(block, height, cell=None, label=True):
             block.label("met2", net, x, height / 2 + 1.0 * (k % 2))
 
 
+def edge_tracks(cell, edge):
+    """(x, width, net) of every met2 track that reaches one edge of a cell."""
+    tracks = [(x, width, net) for net, (x, width) in edge_pins(cell, edge).items()]
+    tracks += [(x, shield_width(x), "vss") for x in edge_shields(cell, edge)]
+    return tracks + [(x, LANE_WIDTH, net) for x, net in lane_tracks(cell, edge)]
+
+
+def crowded(tracks):
+    """Pairs of neighbouring tracks closer than the met2 spacing, and tracks of the pin band's
+    nets outside it. Each track is (x, width, net)."""
+    faults = []
+    ordered = sorted(tracks)
+    for (x1, width1, net1), (x2, width2, net2) in zip(ordered, ordered[1:]):
+        if (x2 - width2 / 2) - (x1 + width1 / 2) < MET2_SPACE - 1e-9:
+            faults.append(f"{net1} at {x1:.2f} and {net2} at {x2:.2f} are too close")
+    lane = {lane_x(k) for k in range(len(LANE))}
+    for x, width, net in ordered:
+        if x not in lane and not (PIN_BAND[0] <= x - width / 2 and x + width / 2 <= PIN_BAND[1]):
+            faults.append(f"{net} at {x:.2f} leaves the band from {PIN_BAND[0]} to {PIN_BAND[1]} um")
+    return faults
+
+
 def table(rows, header):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for k, row in enumerate([header] + rows):
@@ -129,7 +155,12 @@ def table(rows, header):
 
 
 def document():
-    """The pin plan as reStructuredText tables, for doc/floorplan.rst."""
+    """The pin plan as reStructuredText tables, for doc/floorplan.rst. A plan whose tracks crowd
+    each other at any edge is refused."""
+    faults = [f"{cell} {edge}: {fault}" for cell in ORDER for edge in ("top", "bottom")
+              for fault in crowded(edge_tracks(cell, edge))]
+    if faults:
+        raise ValueError("; ".join(faults))
     rows = []
     lane = [(f"{k}", f"{lane_x(k):.2f}", net) for k, net in enumerate(LANE)]
     for (upper, lower), pins in JUNCTIONS.items():

@@ -8,14 +8,15 @@ PORTS = {"bias_ctia": "ibias", "out": "in"}
 TOP = {PORTS.get(net, net): x for net, (x, _) in edge_pins("sample_hold", "top").items()}
 BOTTOM = {PORTS.get(net, net): x for net, (x, _) in edge_pins("sample_hold", "bottom").items()}
 AMP_WIDTH = edge_pins("sample_hold", "top")["amp"][1]
-PASSING = {net: TOP[net] for net in ("vcm", "ibias", "rst")}
-SMP_X = 4.5
+PASSING = {net: TOP[net] for net in ("vcm", "ibias")}
+RST_TOP_X = TOP["rst"]
 SIGNAL_X = TOP["in"]  # in at the top edge, held at the bottom edge
-SHIELD_X = 5.0
 
-# Below the hold capacitor rst, smp and the shield step right to their places under the cell,
-# rst behind a vss track of its own
-RST_STEP_Y, SMP_STEP_Y, SHIELD_STEP_Y, SHIELD_TIE_Y = 1.3, 1.8, 2.3, 0.75
+# rst steps right just below the top edge, so that through the cell it runs behind a vss track
+# of its own, as it does below the cell
+RST_X, SMP_X = BOTTOM["rst"], BOTTOM["smp"]
+RST_SHIELD_X, SHIELD_X = edge_shields("sample_hold", "bottom")[:2]
+RST_STEP_DEPTH = 0.8
 
 # Device sizes (um) of circuits/sample_hold.sp
 DEVICES = {
@@ -28,7 +29,7 @@ DEVICES = {
     "xdmn": dict(model="nfet_01v8_lvt", w=0.42, l=0.15),
     "xdmp": dict(model="pfet_01v8_lvt", w=0.5, l=0.35),
 }
-HOLD_CAP = dict(x=5.4, y=3.2, w=18.4, l=27.26)  # xhold, top plate held, bottom plate vss
+HOLD_CAP = dict(x=5.75, y=3.2, w=18.4, l=27.26)  # xhold, top plate held, bottom plate vss
 
 # Source and drain strips of every device, with the gate midway
 STRIP = 0.9
@@ -137,29 +138,19 @@ def sample_hold(layout):
     # Draw the rails and the lane
     frame(cell, height, "sample_hold")
 
-    # Run vcm and ibias past the cell, rst down from the top edge, smp up to the devices, and
-    # vss between them and held
-    for net in ("vcm", "ibias"):
-        cell.vertical("met2", PASSING[net], 0, height, 0.14)
-        cell.label("met2", net, PASSING[net], 0.5)
-    cell.vertical("met2", PASSING["rst"], RST_STEP_Y - 0.07, height, 0.14)
-    cell.vertical("met2", SMP_X, SMP_STEP_Y - 0.07, n_pads + 0.16, 0.14)
-    cell.vertical("met2", SHIELD_X, SHIELD_STEP_Y - 0.07, height, 0.3)
-
-    # Step rst, smp and the shield to their bottom pins, one level each
-    low_shield, high_shield = edge_shields("sample_hold", "bottom")[:2]
-    for x, step, bottom_x in ((PASSING["rst"], RST_STEP_Y, BOTTOM["rst"]), (SMP_X, SMP_STEP_Y, BOTTOM["smp"]),
-                              (SHIELD_X, SHIELD_STEP_Y, high_shield)):
-        cell.horizontal("met2", x - 0.07, bottom_x + 0.07, step, 0.14)
-        cell.vertical("met2", bottom_x, 0, step + 0.07, 0.14)
-    cell.label("met2", "rst", BOTTOM["rst"], 0.5)
-    cell.label("met2", "smp", BOTTOM["smp"], 0.5)
-
-    # Shield rst from ibias below the step, tied to the other shield under rst and smp
-    cell.vertical("met2", low_shield, 0, SHIELD_TIE_Y + 0.25, 0.14)
-    cell.via1(low_shield, SHIELD_TIE_Y)
-    cell.via1(high_shield, SHIELD_TIE_Y)
-    cell.horizontal("met1", low_shield - 0.145, high_shield + 0.145, SHIELD_TIE_Y)
+    # Run vcm and ibias past the cell, rst and smp behind vss tracks, and vss between them and held
+    for net, x in PASSING.items():
+        cell.vertical("met2", x, 0, height, 0.14)
+        cell.label("met2", net, x, 0.5)
+    step = snap(height - RST_STEP_DEPTH)
+    cell.vertical("met2", RST_TOP_X, step - 0.07, height, 0.14)
+    cell.horizontal("met2", RST_TOP_X - 0.07, RST_X + 0.07, step, 0.14)
+    cell.vertical("met2", RST_X, 0, step + 0.07, 0.14)
+    cell.label("met2", "rst", RST_X, 0.5)
+    cell.vertical("met2", RST_SHIELD_X, 0, step - 0.35, 0.14)
+    cell.vertical("met2", SMP_X, 0, n_pads + 0.16, 0.14)
+    cell.label("met2", "smp", SMP_X, 0.5)
+    cell.vertical("met2", SHIELD_X, 0, height, 0.3)
 
     # Place the columns: inverter, always-on gate, switch, dummy
     inverter, passgate, switch, dummy = 6.2, 8.1, SIGNAL_X, 16.0
@@ -276,6 +267,7 @@ def sample_hold(layout):
     cell.via(0.4, vss_y, "met1", "met3")
     cell.via(WIDTH - 0.4, vss_y, "met1", "met3")
     cell.via1(SHIELD_X, vss_y)
+    cell.via1(RST_SHIELD_X, vss_y)
     for k, net in enumerate(LANE):
         if net == "vss":
             cell.via1(lane_x(k), vss_y)

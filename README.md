@@ -86,13 +86,24 @@ samples at tt (worst -18.6 mV).
 ## Layout
 
 The column is drawn 34 um wide, so that it tiles under a 17 um array read out at both ends.
-skim_dac (34.00 x 1080.55 um), ctia_core (34.00 x 699.92 um) and sample_hold (34.00 x 40.50 um) are
-drawn by `make layout`, and pass DRC and LVS in `signoff run signoff/core.toml`. With the
-comparator, pixel switch, column bias and logic estimated from their schematics, the column is
-2.24 mm tall. `doc/floorplan.rst` gives the order of the blocks, the rails, the lane of
-through nets and the pins between cells.
+`make layout` draws the six analog cells, abuts them into column_analog (34.00 x 2006.90 um)
+and has Magic write a LEF abstract of each, and all seven pass DRC in both decks, LVS and the
+LEF check in `signoff run signoff/core.toml`. With the search logic and its drivers still
+estimated (203.9 um), the column is 2.21 mm tall, over the 1.5 mm goal. `doc/floorplan.rst`
+gives the order of the blocks, the rails, the pin plan and where each port enters, and the
+datasheet's integration section says how to place the column from its LEF.
 
-![The drawn column in 300 um pieces, array edge first](doc/layout_column.png)
+| Cell | Size (um) |
+|---|---|
+| skim_dac | 34.00 x 1080.55 |
+| pixel_switch | 34.00 x 16.60 |
+| ctia_core | 34.00 x 699.92 |
+| sample_hold | 34.00 x 40.50 |
+| comparator | 34.00 x 83.50 |
+| column_bias | 34.00 x 85.83 |
+| column_analog | 34.00 x 2006.90 |
+
+![The drawn analog column in 300 um pieces, array edge first](doc/layout_column.png)
 
 ## Operation
 
@@ -112,20 +123,20 @@ OpenROAD-flow-scripts (`FLOW_HOME`), Yosys and the sky130A kit. Set up with:
 ```
 export PDK_ROOT=/path/to/pdks    # the folder that holds sky130A
 make rtl                         # compiles the search logic for ngspice's d_cosim
-make layout                      # draws skim_dac, ctia_core and sample_hold, merges the DAC's extraction
+make layout                      # draws the analog cells and column_analog, merges the DAC's extraction, writes the LEFs
 ```
 
 `make layout` runs `$PYTHON_EXE` (or python3), which must import `klayout.db`, and Magic for the
-DAC's extraction.
+DAC's extraction and the LEF abstracts in build/lef.
 
 | Command | What it does |
 |---|---|
 | `make column` | the whole column at the typical corner, with the calibrated result |
-| `make test` | the measurement tests, then `signoff run` on signoff/core.toml (DRC, LVS, the drawn core's INL and the drawn DAC's DNL) and signoff/pitskim.toml (every row of the column) |
+| `make test` | the measurement tests, then `signoff run` on signoff/core.toml (DRC, LVS and LEF of every drawn cell and column_analog, and each one's own row) and signoff/pitskim.toml (every row of the column) |
 | `make flow` | the search logic through the OpenROAD flow, with its violations and slack |
 | `make model-sweeps` | the model's calibration of 401 pixels at every corner and for ten mismatch samples, its plot and table, and the parameter files in model/ |
 | `make crossed` | every bench that simulates a corner once at four crossed corners, outside sign-off |
-| `make plots`, `make layout-plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), layout pictures, floorplan table and characteristics table |
+| `make plots`, `make layout-plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), layout pictures, floorplan and pin tables, and characteristics table |
 
 `.ci/run` builds everything from a clean clone and runs `make test`, in about 20 minutes on
 8 cores. signoff/pending lists what is not met yet; it is empty, and both configurations end
@@ -135,8 +146,8 @@ SIGNOFF PASS.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and the column top `column.sp` |
-| layout/ | the klayout.db scripts that draw skim_dac, ctia_core and sample_hold, the DAC's merged extraction, and the pictures' script |
+| circuits/ | one SPICE subcircuit a block, the analog column `column_analog.sp` and the column top `column.sp` |
+| layout/ | the pin plan, the klayout.db scripts that draw the six analog cells and abut them into column_analog, the DAC's merged extraction, the LEF writer and the pictures' script |
 | benches/ | ngspice decks and their measurement scripts, and the model bench |
 | rtl/ | the search logic and its co-simulation wrapper |
 | model/ | the real-number model of the column and its parameters at each corner |

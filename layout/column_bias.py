@@ -57,21 +57,9 @@ class Bias(Block):
     def __init__(self, layout):
         super().__init__(layout, "column_bias", [])
 
-    def vertical(self, layer, x, y1, y2, width=0.29):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
-
-    def horizontal(self, layer, x1, x2, y, height=0.3):
-        self.box(layer, x1, y - height / 2, x2, y + height / 2)
-
     def mcon(self, x, y):
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-
-    def via1(self, x, y):
-        """A met1 to met2 via narrow enough for 0.2 um spaces between met2 tracks."""
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
     def strip(self, left, y1, y2):
         """Contact a source or drain strip on li1. Returns its centre."""
@@ -252,14 +240,14 @@ def column_bias(layout):
 
     # Take ibias under the lane to track 3 and up to the top edge
     ibias_track = lane_x(LANE.index("bias_dac"))
-    horizontal("met1", IBIAS_X - 0.145, ibias_track + 0.145, ibias_y)
+    horizontal("met1", IBIAS_X - 0.145, ibias_track + 0.145, ibias_y, 0.3)
     cell.via1(ibias_track, ibias_y)
     vertical("met2", ibias_track, ibias_y - 0.16, height, LANE_WIDTH)
     cell.label("met2", "ibias", ibias_track, height - 0.3)
 
     # Take icmp left to its track and up to the top edge
     icmp_x, icmp_width = top["bias_cmp"]
-    horizontal("met1", icmp_x - 0.145, ICMP_X + 0.145, icmp_y)
+    horizontal("met1", icmp_x - 0.145, ICMP_X + 0.145, icmp_y, 0.3)
     cell.via1(icmp_x, icmp_y)
     vertical("met2", icmp_x, icmp_y - 0.16, height, icmp_width)
 

@@ -2,7 +2,7 @@
 
 import math
 
-from draw import Block, snap
+from draw import Block, segments, snap
 from pinplan import RAIL_CENTRES, RAILS, edge_pins, edge_shields, frame, lane_tracks
 
 # Column nets by this cell's port names
@@ -88,30 +88,11 @@ RANK = {"sadn": 0, "sadp": 0, "satail": 1, "vss": 2}
 
 class Comparator(Block):
 
+    VIA1_PAD, VIA2_PAD, VIA3_PAD = 0.13, 0.185, 0.2
+
     def __init__(self, layout):
         self.layout = layout
         self.cell = layout.create_cell("comparator")
-
-    def vertical(self, layer, x, y1, y2, width):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
-
-    def horizontal(self, layer, x1, x2, y, height):
-        self.box(layer, x1, y - height / 2, x2, y + height / 2)
-
-    def via1(self, x, y):
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-    def via2(self, x, y):
-        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        self.box("met3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-
-    def via3(self, x, y):
-        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def stack(self, x, y, upper="met3"):
         """From met1 up to met2 or met3."""
@@ -448,18 +429,7 @@ def resistors(cell, bottom):
     top = snap(bottom + (count - 1) * RES_PITCH + RES_W)
     for layer in ("rpm", "psdm", "npc"):
         cell.box(layer, RES_LEFT - 0.3, bottom - 0.3, right + 0.3, top + 0.3)
-    middles = []
-    for k in range(count):
-        y = snap(bottom + k * RES_PITCH)
-        middle = snap(y + RES_W / 2)
-        middles.append(middle)
-        cell.box("poly", RES_LEFT, y, right, y + RES_W)
-        cell.box("polyres", RES_LEFT + HEAD, y, right - HEAD, y + RES_W)
-        for left in (RES_LEFT, right - HEAD):
-            cell.box("licon", left + 0.1, middle - 0.095, left + 2.1, middle + 0.095)
-            cell.box("li1", left, middle - 0.2, left + HEAD, middle + 0.2)
-            cell.cuts("mcon", left + 0.2, middle - 0.085, left + 2.0, middle + 0.085)
-            cell.box("met1", left + 0.1, middle - 0.2, left + 2.1, middle + 0.2)
+    middles = segments(cell, RES_LEFT, right, bottom, RES_PITCH, count, RES_W, HEAD)
 
     # Series order of each load from vdd, with the side where it enters each row
     half = SEGMENTS // 2

@@ -33,8 +33,29 @@ def spread(counts):
     return [name for _, name in sorted(slots)]
 
 
+def segments(shape, left, right, bottom, pitch, count, width=0.69, head=2.2):
+    """res_high_po segments along x from left to right, stacked from bottom, each with a 0.19 x 2 um
+    contact in both heads. shape needs box() and cuts(). Returns each segment's middle."""
+    middles = []
+    for k in range(count):
+        y = snap(bottom + k * pitch)
+        middle = snap(y + width / 2)
+        middles.append(middle)
+        shape.box("poly", left, y, right, y + width)
+        shape.box("polyres", left + head, y, right - head, y + width)
+        for end in (left, right - head):
+            shape.box("licon", end + 0.1, middle - 0.095, end + 2.1, middle + 0.095)
+            shape.box("li1", end, middle - 0.2, end + head, middle + 0.2)
+            shape.cuts("mcon", end + 0.2, middle - 0.085, end + 2.0, middle + 0.085)
+            shape.box("met1", end + 0.1, middle - 0.2, end + 2.1, middle + 0.2)
+    return middles
+
+
 class Block:
     """One top cell: devices in bands, each band's nets on met2 buses, buses joined by met3 tracks on the left."""
+
+    # Half widths of the pads that via1, via2 and via3 put on met1, met3 and met4
+    VIA1_PAD, VIA2_PAD, VIA3_PAD = 0.145, 0.19, 0.19
 
     def __init__(self, layout, name, nets):
         self.layout = layout
@@ -61,6 +82,27 @@ class Block:
         for i in range(columns):
             for j in range(rows):
                 self.box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+    def vertical(self, layer, x, y1, y2, width=0.29):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def horizontal(self, layer, x1, x2, y, height=0.32):
+        self.box(layer, x1, y - height / 2, x2, y + height / 2)
+
+    def via1(self, x, y, width=0.26):
+        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("met1", x - self.VIA1_PAD, y - 0.16, x + self.VIA1_PAD, y + 0.16)
+        self.box("met2", x - width / 2, y - 0.16, x + width / 2, y + 0.16)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        self.box("met3", x - self.VIA2_PAD, y - self.VIA2_PAD, x + self.VIA2_PAD, y + self.VIA2_PAD)
+
+    def via3(self, x, y):
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met3", x - self.VIA3_PAD, y - self.VIA3_PAD, x + self.VIA3_PAD, y + self.VIA3_PAD)
+        self.box("met4", x - self.VIA3_PAD, y - self.VIA3_PAD, x + self.VIA3_PAD, y + self.VIA3_PAD)
 
     def via(self, x, y, lower, upper):
         """A stack of single cuts from one metal to another, with a pad on each layer."""

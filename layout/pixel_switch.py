@@ -1,5 +1,6 @@
 # Pixel switch layout
 
+from draw import segments
 from pinplan import LANE, LANE_WIDTH, RAIL_CENTRES, edge_pins, edge_shields, frame, lane_x, shield_width
 from sample_hold import Column
 from skim_dac import VG_SHIELD
@@ -88,18 +89,7 @@ class Sheet(Column):
             self.box(layer, left - 0.3, RES_Y - 0.3, RES_RIGHT + 0.3, top + 0.3)
 
         # Draw the segments with a 0.19 x 2 um contact in each head
-        middles = []
-        for k in range(SEGMENTS):
-            y = RES_Y + k * RES_PITCH
-            middle = round(y + RES_W / 2, 3)
-            middles.append(middle)
-            self.box("poly", left, y, RES_RIGHT, y + RES_W)
-            self.box("polyres", left + RES_HEAD, y, RES_RIGHT - RES_HEAD, y + RES_W)
-            for head in (left, RES_RIGHT - RES_HEAD):
-                self.box("licon", head + 0.1, middle - 0.095, head + 2.1, middle + 0.095)
-                self.box("li1", head, middle - 0.2, head + RES_HEAD, middle + 0.2)
-                self.cuts("mcon", head + 0.2, middle - 0.085, head + 2.0, middle + 0.085)
-                self.box("met1", head + 0.1, middle - 0.2, head + 2.1, middle + 0.2)
+        middles = segments(self, left, RES_RIGHT, RES_Y, RES_PITCH, SEGMENTS, RES_W, RES_HEAD)
 
         # Join them in series, starting from the bottom left
         for k in range(SEGMENTS - 1):

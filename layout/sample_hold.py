@@ -51,27 +51,6 @@ class Column(Block):
         self.box(layer, min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
                  max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
 
-    def via1(self, x, y, width=0.26):
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-        self.box("met2", x - width / 2, y - 0.16, x + width / 2, y + 0.16)
-
-    def via2(self, x, y):
-        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        self.box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-    def via3(self, x, y):
-        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-        self.box("met4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-    def vertical(self, layer, x, y1, y2, width=0.29):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
-
-    def horizontal(self, layer, x1, x2, y, height=0.32):
-        self.box(layer, x1, y - height / 2, x2, y + height / 2)
-
     def mos(self, name, xs, y, gate_side, gate_x=None, contact=True):
         """One finger, source strip centred on xs and drain strip on xs + STRIP, diffusion from y up.
         The gate contact sits 0.5 um above or below the diffusion, at gate_x if given.

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from draw import CUTS, LAYERS, PAD, STACK, Block, snap
+from draw import CUTS, LAYERS, PAD, STACK, Block, segments, snap
 from pinplan import LANE_WIDTH, RAILS, lane_x
 
 VSS_RAILS, VDD_RAILS = RAILS["vss"], RAILS["vdd"]
@@ -608,18 +608,7 @@ def resistors(sheet, rows):
         sheet.box(layer, RES_LEFT - 0.3, RES_Y - 0.3, right + 0.3, top + 0.3)
     sheet.box("psdm", RES_LEFT - 0.3, top + 0.3, right + 0.3, FIRST_TAP_Y)
 
-    middles = []
-    for k in range(count):
-        y = RES_Y + k * RES_PITCH
-        middle = y + RES_W / 2
-        middles.append(middle)
-        sheet.box("poly", RES_LEFT, y, right, y + RES_W)
-        sheet.box("polyres", RES_LEFT + RES_HEAD, y, right - RES_HEAD, y + RES_W)
-        for left in (RES_LEFT, right - RES_HEAD):
-            sheet.box("licon", left + 0.1, middle - 0.095, left + 2.1, middle + 0.095)
-            sheet.box("li1", left, middle - 0.2, left + RES_HEAD, middle + 0.2)
-            sheet.cuts("mcon", left + 0.2, middle - 0.085, left + 2.0, middle + 0.085)
-            sheet.box("met1", left + 0.1, middle - 0.2, left + 2.1, middle + 0.2)
+    middles = segments(sheet, RES_LEFT, right, RES_Y, RES_PITCH, count, RES_W, RES_HEAD)
 
     # Join the segments of each resistor in series
     for first in (0, SEGMENTS):

@@ -54,7 +54,7 @@ ccmp cmp_out 0 5f
 save i(vvdd)
 tran 1u 120u
 
-* Read the current twice after the DAC's gate line has charged, and give it only once settled
+* Read the current twice, 100 us after the ramp, and give it only if the two readings agree
 meas tran early avg i(vvdd) from=100u to=110u
 meas tran late avg i(vvdd) from=110u to=120u
 let idle_ua = -late*1e6

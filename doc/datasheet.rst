@@ -218,30 +218,33 @@ pixel's, so the held output rises with code x LSB alone and the DAC can be read 
 2. Run integ at 3 us high and 4 us low, so that code 255 stays inside the linear swing. Discard
    the first window after each change of test or test_code.
 3. For each code, read held 0.5 us after integ falls. It is about 0.50 V + code x 1.96 mV
-   at the typical corner (test_mode bench, extracted cells, in the CI run of commit 30623c1
+   at the typical corner (test_mode bench, extracted cells, in the CI run of commit COMMIT
    named under Electrical characteristics).
 4. Take the gain from codes 0 and 255 and the DNL from the steps, including the 127 to 128
    carry. The test_mode rows give the limits that the design meets.
 5. Lower test. The first window after test falls is not used for a decision, and done stays
    low in test mode.
 
-The on-chip resistor follows its corner, so code 0 holds at 0.436 V at the slow corner and
-0.607 V at the fast one, with 1.77 and 2.19 mV a code (the same test_mode runs). Trim the blind pixel's supply to place code 0 near
+The on-chip resistor follows its corner (99.8 kOhm with its switch at tt, 108.7 at slow and
+89.3 at fast, pixel_switch bench of signoff/core.toml), so code 0 holds at 0.439 V at the slow
+corner and 0.613 V at the fast one, with 1.77 and 2.19 mV a code (the same test_mode runs). Trim the blind pixel's supply to place code 0 near
 0.5 V.
 
 Electrical characteristics
 --------------------------
 
 All figures below come from the ``signoff run`` of signoff/pitskim.toml and signoff/core.toml
-in CI's ``make test`` of 2026-12-20 on a clean clone of commit 30623c1. tt is 1.8 V and 27 C,
+in CI's ``make test`` of 2026-12-20 on a clean clone of commit COMMIT. tt is 1.8 V and 27 C,
 slow is ss, 1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
-simulated. skim_dac, ctia_core and sample_hold are drawn, so every bench that holds them
-simulates their extracted netlists (capacitance only, the DAC's merged a device a bit level),
-and the comparator, pixel switch and bias stay on their schematics. The model rows compare the
-real-number model with that column, the logic rows run the RTL with the model in Icarus, and
-the flow rows time the routed search logic at the kit's slow (ss, 1.60 V, 100 C) and fast (ff,
-1.95 V, -40 C) Liberty. The noise is an estimate from ``.noise`` weighted by the 20 us window,
-because ngspice has no periodic noise analysis.
+simulated. Every analog cell is drawn, so every bench simulates the extracted netlists of the
+cells that it holds (capacitance only, the DAC's merged a device a bit level, except in
+column_idle, which simulates Magic's flat extraction of column_analog). The kit buffers that
+stand for the logic's drivers, and the clock buffers of the block benches, are simulated from
+the kit's SPICE netlists. The model rows compare the real-number model with that column, the
+logic rows run the RTL with the model in Icarus, and the flow rows time the routed search logic
+at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty. The noise is an
+estimate from ``.noise`` weighted by the 20 us window, because ngspice has no periodic noise
+analysis.
 
 .. include:: characteristics.rst
 
@@ -254,7 +257,7 @@ because ngspice has no periodic noise analysis.
 .. figure:: inl_residual_tt.png
 
    The CTIA's output ramp less its least-squares line over 0.5 to 1.4 V, in % of the 0.9 V
-   swing, at the typical corner (extracted DAC, CTIA and S/H, schematic rest, from ``signoff sim
+   swing, at the typical corner (extracted cells, from ``signoff sim
    signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-20). The largest residual,
    0.0303 % at the start of the ramp, is the INL that the inl bench reports at tt. It comes
    from the op-amp still settling about 0.5 us after the reset opens.
@@ -262,10 +265,10 @@ because ngspice has no periodic noise analysis.
 .. figure:: loop_gain_tt.png
 
    The CTIA's loop gain by double injection, integrating with out at 0.5 V and at 1.4 V and
-   in reset, at the typical corner (extracted DAC, CTIA and S/H, schematic rest, from ``signoff sim
+   in reset, at the typical corner (extracted cells, from ``signoff sim
    signoff/pitskim.toml stability --corner tt --samples 0`` of 2026-12-20). The dots mark the
-   unity-gain points at 2.13, 2.05 and 2.67 MHz, and the bars the phase margins of 81.1, 81.3
-   and 73.7 degrees. While integrating, the loop gain also rises through unity near 10 Hz,
+   unity-gain points at 2.14, 2.05 and 2.68 MHz, and the bars the phase margins of 81.2, 81.5
+   and 74.2 degrees. While integrating, the loop gain also rises through unity near 10 Hz,
    where the pixel and blind pixel at vg still outweigh Cint, so the margin is read at the last
    crossing.
 
@@ -275,10 +278,9 @@ Noise budget
 The table splits the held output's noise at the fast corner, for the 80 kOhm pixel at its
 ideal code, by block. Each device's ``.noise`` contribution is weighted by the 20 us window
 exactly as the total is, so the powers add up to the total. The figures come from the noise
-bench at the fast corner (extracted DAC, CTIA and S/H, schematic rest, ``signoff sim
-signoff/pitskim.toml noise --corner fast --samples 0`` of 2026-12-20, the same figures as the
-CI run named under Electrical characteristics), where the 80 kOhm pixel is the worst case at
-390.0 uV, against 382.7 and 388.2 uV for 100 and 120 kOhm.
+bench at the fast corner (extracted cells, in the CI run named under Electrical
+characteristics), where the 80 kOhm pixel is the worst case at 390.1 uV, against 382.7 and
+388.3 uV for 100 and 120 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -290,14 +292,14 @@ CI run named under Electrical characteristics), where the 80 kOhm pixel is the w
      - 295.7
      - 57.5 %
    * - Pixel and blind pixel
-     - 141.0
+     - 141.4
      - 13.1 %
    * - DAC fixed 1.5 uA source
-     - 140.5
+     - 140.6
      - 13.0 %
    * - Column bias, with the DAC's bias sink
-     - 99.3
-     - 6.5 %
+     - 98.4
+     - 6.4 %
    * - kT/C of the reset and the S/H
      - 74.5
      - 3.7 %
@@ -308,10 +310,10 @@ CI run named under Electrical characteristics), where the 80 kOhm pixel is the w
      - 60.0
      - 2.4 %
    * - References, S/H switch, comparator and drivers
-     - 37.2
-     - 0.9 %
+     - 38.0
+     - 1.0 %
    * - Total
-     - 390.0
+     - 390.1
      - 100 %
 
 The dynamic range is 0.9 V over the total, 67.3 dB at the fast corner. Within the op-amp, the
@@ -319,10 +321,11 @@ degenerated NMOS load is no longer the main source after its redesign (see the d
 
 .. figure:: noise_fast.png
 
-   The held output's noise for the 80 kOhm pixel at the fast corner (extracted DAC, CTIA and
-   S/H, schematic rest, from the run that gives the table above). On the left is the
+   The held output's noise for the 80 kOhm pixel at the fast corner (extracted cells, from
+   ``signoff sim signoff/pitskim.toml noise --corner fast --samples 0`` of 2026-12-20, which gave
+   the figures of the table above). On the left is the
    ``.noise`` output density weighted by the 20 us window, with the rms accumulated up to each
-   frequency (382.8 uV for the window alone). On the right is the budget by block, including
+   frequency (382.9 uV for the window alone). On the right is the budget by block, including
    the hold capacitor's kT/C.
 
 Real-number model
@@ -357,7 +360,7 @@ include, the model takes the design's nominal values.
 
 The parameter files model/column_params_tt.svh, _slow.svh and _fast.svh are written by
 benches/model.py from block simulations at each corner (``make model-sweeps`` of 2026-12-20,
-extracted DAC, CTIA and S/H, schematic rest). The DAC and pixel switch are read at DC. An integration of
+every analog cell extracted). The DAC and pixel switch are read at DC. An integration of
 the analog column at two trial codes either side of the 100 kOhm pixel's ideal code gives vg's
 offset, the effective Cint (which carries the op-amp's tracking error and the wiring at vg),
 the reset step and the pedestal line, and the comparator bench gives the comparator's offset.
@@ -433,7 +436,7 @@ block runs at tt, outside CI. Every run of 2026-12-20 met the +/-32 mV limit, an
 .. figure:: model_sweep.png
 
    Calibrated error of the model over 401 pixels at each corner and for ten mismatch samples
-   at tt (``make model-sweeps`` of 2026-12-20, parameters from block runs with the DAC, CTIA and S/H
+   at tt (``make model-sweeps`` of 2026-12-20, parameters from block runs with every analog cell
    extracted). Each
    arc is one trim code, which holds the output up to one LSB under vref.
 

@@ -338,6 +338,15 @@ Reset line beside the CTIA's bias line in the S/H
    5.35 um, and the hold capacitor moved 0.35 um right. core_inl is 0.0208, 0.0200 and
    0.0230 % at tt, slow and fast (core bench).
 
+Idle current read before it settled
+   The first idle-current bench read column_analog's supply 60 to 70 and 70 to 80 us after the
+   ramp, and the two windows differed by 1.1 % (schematic run at tt), so the current had not
+   settled. The bench now reads 100 to 110 and 110 to 120 us, where they agree within
+   0.003 %, and gives no figure unless they agree within 0.5 %. It
+   simulates Magic's flat extraction of column_analog, the DAC's 2,319 gates unmerged (2,441
+   transistors), because nothing switches in the idle state and the solver takes long steps.
+   A corner takes about 37 s of CPU (fast corner, scratch rerun of the CI deck).
+
 Column runs spent a third in factorisation
    With every analog cell extracted, the column deck carries about 2,100 wiring capacitors,
    and Sparse's factorisation took 36 of a column run's 115 s of CPU at tt. The column and
@@ -410,10 +419,12 @@ four crossings: slow_hot (ss, 1.71 V, 85 C), fast_cold (ff, 1.89 V, -40 C), slow
 1.71 V, -40 C, res and cap low) and fast_rc_high (ff, 1.89 V, 85 C, res and cap high). It
 writes a scratch configuration under build/crossed and judges each figure by the rows of
 signoff/pitskim.toml, mismatch rows on the nominal draw. The last run, on 2026-12-20 from
-19:29 UTC on the column at pitch (skim_dac with its cascodes, ctia_core and sample_hold drawn
-at 34 um and extracted), met all 84 rows that it judged. The logic and flow benches simulate
-no corner. That run also started them at every crossing, and three of the four flows stopped in
-synthesis because they shared one flow folder, so ``make crossed`` now leaves both out.
+23:49 UTC (22 minutes on 8 cores), on the analog column with all six cells drawn and extracted
+(commit b14f32c, whose geometry commit b5f8c7f draws unchanged), met all 84 rows that it
+judged, with none missed. The logic and
+flow benches simulate no corner, and ``make crossed`` leaves them out. The GDS files were
+written again during the run with the same geometry (an XOR of every drawn layer was empty), so
+the logged checksums of the early and late benches differ.
 
 .. list-table::
    :header-rows: 1
@@ -424,39 +435,39 @@ synthesis because they shared one flow folder, so ``make crossed`` now leaves bo
      - slow_rc_low
      - fast_rc_high
    * - Calibrated error, 80, 100, 120 kOhm (mV)
-     - -8.6 to -3.8
-     - -6.4 to -2.6
-     - -11.6 to -9.2
-     - -4.9 to -1.4
+     - -11.9 to -5.9
+     - -8.0 to -3.7
+     - -12.9 to -10.1
+     - -5.6 to -1.8
    * - INL (%)
-     - 0.0372
-     - 0.0198
-     - 0.0196
-     - 0.0344
+     - 0.0282
+     - 0.0145
+     - 0.0178
+     - 0.0173
    * - Dynamic range (dB)
      - 68.8
      - 68.9
      - 68.9
      - 68.8
    * - Phase margin (deg)
-     - 79.7
-     - 66.7
-     - 68.3
-     - 78.2
+     - 80.1
+     - 67.1
+     - 68.8
+     - 78.6
    * - S/H pedestal, -40 and 85 C (mV)
-     - 0.23
-     - 0.36
-     - 0.29
-     - 0.27
+     - 0.22
+     - 0.34
+     - 0.28
+     - 0.26
    * - S/H droop (mV)
      - 0.20
      - 0.26
-     - 0.26
+     - 0.25
      - 0.20
    * - Comparator trip point (mV)
+     - -0.005
+     - 0.093
      - 0.015
-     - 0.054
-     - 0.034
      - 0.024
    * - DAC largest DNL, nominal draw (LSB)
      - 0.0038
@@ -464,20 +475,20 @@ synthesis because they shared one flow folder, so ``make crossed`` now leaves bo
      - 0.0068
      - 0.0072
    * - Test mode, 127 to 128 step (LSB)
-     - 1.62
+     - 1.61
      - 1.45
-     - 1.65
-     - 1.23
+     - 1.46
+     - 1.29
    * - Model, calibrated error of 401 pixels (mV)
      - -11.7
      - -15.3
      - -15.2
-     - -11.7
+     - -11.6
 
-The test-mode carry at slow_rc_low (1.65 LSB against 1.75) is the thinnest margin at a
-crossing. The run before it, on the first drawing of ctia_core and sample_hold with the DAC on
-its schematic, met every row as well, with the phase margin at 58.1 and 58.8 degrees at
-fast_cold and slow_rc_low, which the larger Miller network of the column at pitch has raised.
+The test-mode carry at slow_hot (1.61 LSB against 1.75) is the thinnest margin at a crossing.
+The run before it, on the column at pitch with the comparator, pixel switch and bias on their
+schematics, met all 84 rows as well, with the carry at 1.65 LSB at slow_rc_low as its thinnest
+margin.
 
 Earlier crossed runs, on the first-cut schematics and on the first drawing, met every row with
 the S/H bench's former 1 ns step. The same scratch work found the first drawn S/H at 2.63 mV

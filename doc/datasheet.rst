@@ -154,9 +154,8 @@ up to one LSB under vref.
 
 .. figure:: calibration_tt.png
 
-   The search for 80, 100 and 120 kOhm pixels at the typical corner (extracted DAC, CTIA and
-   S/H with the rest on its schematics, from ``signoff sim signoff/pitskim.toml column --corner tt`` of
-   2026-12-20). Windows before the search integrate with the reset code 128 and may rail.
+   The search for 80, 100 and 120 kOhm pixels at the typical corner (extracted cells, from
+   ``signoff sim signoff/pitskim.toml column --corner tt`` of 2026-12-21). Windows before the search integrate with the reset code 128 and may rail.
 
 done is low from the moment a search is due (cal seen high) until the search ends, and it is
 low in test mode. Read the code when done is high. Keep cal high for the whole search and
@@ -218,7 +217,7 @@ pixel's, so the held output rises with code x LSB alone and the DAC can be read 
 2. Run integ at 3 us high and 4 us low, so that code 255 stays inside the linear swing. Discard
    the first window after each change of test or test_code.
 3. For each code, read held 0.5 us after integ falls. It is about 0.50 V + code x 1.96 mV
-   at the typical corner (test_mode bench, extracted cells, in the CI run of commit COMMIT
+   at the typical corner (test_mode bench, extracted cells, in the CI run of commit efa4888
    named under Electrical characteristics).
 4. Take the gain from codes 0 and 255 and the DNL from the steps, including the 127 to 128
    carry. The test_mode rows give the limits that the design meets.
@@ -234,7 +233,7 @@ Electrical characteristics
 --------------------------
 
 All figures below come from the ``signoff run`` of signoff/pitskim.toml and signoff/core.toml
-in CI's ``make test`` of 2026-12-20 on a clean clone of commit COMMIT. tt is 1.8 V and 27 C,
+in CI's ``make test`` of 2026-12-21 on a clean clone of commit efa4888. tt is 1.8 V and 27 C,
 slow is ss, 1.71 V and -40 C, and fast is ff, 1.89 V and 85 C. The Netlist column says what was
 simulated. Every analog cell is drawn, so every bench simulates the extracted netlists of the
 cells that it holds (capacitance only, the DAC's merged a device a bit level, except in
@@ -251,22 +250,22 @@ analysis.
 .. figure:: dac_dnl_tt.png
 
    DNL of the skimming DAC over 30 mismatch samples at the typical corner (extracted DAC, from
-   ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30`` of 2026-12-20). The
+   ``signoff sim signoff/pitskim.toml dac --corner tt --samples 30`` of 2026-12-21). The
    largest step errors sit at the 63 to 64, 127 to 128 and 191 to 192 carries.
 
 .. figure:: inl_residual_tt.png
 
    The CTIA's output ramp less its least-squares line over 0.5 to 1.4 V, in % of the 0.9 V
    swing, at the typical corner (extracted cells, from ``signoff sim
-   signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-20). The largest residual,
-   0.0303 % at the start of the ramp, is the INL that the inl bench reports at tt. It comes
+   signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-21). The largest residual,
+   0.0196 % at the start of the ramp, is the INL that the inl bench reports at tt. It comes
    from the op-amp still settling about 0.5 us after the reset opens.
 
 .. figure:: loop_gain_tt.png
 
    The CTIA's loop gain by double injection, integrating with out at 0.5 V and at 1.4 V and
    in reset, at the typical corner (extracted cells, from ``signoff sim
-   signoff/pitskim.toml stability --corner tt --samples 0`` of 2026-12-20). The dots mark the
+   signoff/pitskim.toml stability --corner tt --samples 0`` of 2026-12-21). The dots mark the
    unity-gain points at 2.14, 2.05 and 2.68 MHz, and the bars the phase margins of 81.2, 81.5
    and 74.2 degrees. While integrating, the loop gain also rises through unity near 10 Hz,
    where the pixel and blind pixel at vg still outweigh Cint, so the margin is read at the last
@@ -322,7 +321,7 @@ degenerated NMOS load is no longer the main source after its redesign (see the d
 .. figure:: noise_fast.png
 
    The held output's noise for the 80 kOhm pixel at the fast corner (extracted cells, from
-   ``signoff sim signoff/pitskim.toml noise --corner fast --samples 0`` of 2026-12-20, which gave
+   ``signoff sim signoff/pitskim.toml noise --corner fast --samples 0`` of 2026-12-21, which gave
    the figures of the table above). On the left is the
    ``.noise`` output density weighted by the 20 us window, with the rms accumulated up to each
    frequency (382.9 uV for the window alone). On the right is the budget by block, including

@@ -8,7 +8,7 @@ for the column at pitch added P1 to P5, and a review of the plan for the whole c
 added Q1 to Q5. Each row gives the failing case, its severity, the fix now in the design (or
 why there is none), and the test or run that covers it. Figures in the fix column come from
 schematic runs unless they say otherwise, and those in the last column from the CI run of
-commit COMMIT on 2026-12-20, on every analog cell extracted. Those marked (scratch) come from runs of the block outside the
+commit efa4888 on 2026-12-21, on every analog cell extracted. Those marked (scratch) come from runs of the block outside the
 repository, which no bench repeats. The others come from the bench in the last column.
 
 .. list-table::

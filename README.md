@@ -25,7 +25,7 @@ offset for normal reading.
 ## Results
 
 Every figure below comes from `signoff run` on signoff/pitskim.toml and signoff/core.toml in
-CI's `make test` of 2026-12-20 on a clean clone of commit COMMIT, with the bench named. Both
+CI's `make test` of 2026-12-21 on a clean clone of commit efa4888, with the bench named. Both
 configurations ended SIGNOFF PASS, and all five planted faults were caught. Corners are tt
 (1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). Every analog cell is
 drawn, so every bench simulates the extracted netlists of the cells that it holds (the DAC's
@@ -146,7 +146,7 @@ DAC's extraction and the LEF abstracts in build/lef.
 | `make plots`, `make layout-plots`, `make area`, `make characteristics` | the datasheet's plots (they need matplotlib), layout pictures, floorplan and pin tables, and characteristics table |
 
 `.ci/run` builds everything from a clean clone and runs `make test`, in about 20 minutes on
-8 cores. signoff/pending lists what is not met yet; it is empty, and both configurations end
+8 cores (20 min 17 s for commit efa4888 with an empty HOME). signoff/pending lists what is not met yet; it is empty, and both configurations end
 SIGNOFF PASS.
 
 ## Layout of the repository

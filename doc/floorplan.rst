@@ -69,9 +69,10 @@ so that the vss rails of neighbouring columns meet at their common edge.
 Devices, plates and each cell's own routing stay between x = 2.40 and 24.00 um where the lane
 passes. Within 0.5 um of a cell's top and bottom edges there is nothing but the rails, the lane,
 the pins and the vss shield tracks of the pin plan, so that any two neighbours abut cleanly.
-column_analog passes both DRC decks as one cell in ``signoff run signoff/core.toml``. Two
-columns side by side were checked in scratch runs only, for pieces of each junction in both
-decks.
+column_analog passes both DRC decks as one cell in ``signoff run signoff/core.toml``. Three
+copies of column_analog side by side, the third mirrored about its centre line, passed the
+kit's KLayout deck and Magic's full rules with no violation in a scratch run of 2026-12-21 on
+commit efa4888's layout, which no CI check repeats.
 
 Pin plan
 --------

@@ -12,7 +12,7 @@ xpixel pix pixon vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * Place the test resistor from vg
 * At w = 0.69 um the kit gives 471 Ohm per um of length (325 Ohm/sq over 0.689 um) plus about
 * 548 Ohm of heads and end extension a segment. Thirteen segments of 15.13 um, folded and joined
-* in met1, come to 99.8 kOhm at 27 C, and 100 kOhm with the switch below.
+* in met1, come to about 99.5 kOhm at 27 C, and the test path with the switch below to 99.8 kOhm.
 xtest0 vg segment1 vss sky130_fd_pr__res_high_po w=0.69 l=15.13
 xtest1 segment1 segment2 vss sky130_fd_pr__res_high_po w=0.69 l=15.13
 xtest2 segment2 segment3 vss sky130_fd_pr__res_high_po w=0.69 l=15.13

@@ -316,6 +316,14 @@ Rails in two pieces
    a vdd port open in each. A met4 strap joins the pixel switch's rails (0.076 fF to vg,
    against 0.145 fF on met3), and a met3 strap across the comparator's top joins its own.
 
+Routine rule faults of the first drawings
+   The pixel switch's 0.4 um gate-contact pad sat 0.04 um from its lower gate finger (poly.2),
+   and the contact moved into the bar that joins the fingers. The comparator's first drawings
+   broke li1 enclosure of licon, met3 enclosure of via2 and via3, implant and npc spacing and
+   met3 minimum area, and its LVS cut prep from its load because a cap's met3 joint sat below
+   the resistor's exit row. column_bias's via1s to the 0.14 um shields lacked met2 enclosure
+   and now have 0.26 um pads. Each was fixed in the drawing script and both decks and LVS pass.
+
 Test resistor's heads
    Drawn as 13 folded segments of the schematic's single 211.2 um device, the test resistor
    extracted 106.6 kOhm at tt, because each segment's heads and end extension add about
@@ -346,6 +354,12 @@ Idle current read before it settled
    simulates Magic's flat extraction of column_analog, the DAC's 2,319 gates unmerged (2,441
    transistors), because nothing switches in the idle state and the solver takes long steps.
    A corner takes about 37 s of CPU (fast corner, scratch rerun of the CI deck).
+
+Two builds of the layout at once
+   ``make model-sweeps`` and ``make crossed`` started together both ran ``make layout``, and
+   one Magic run deleted the LEF that the other was writing, so the sweeps stopped with "Magic
+   wrote no LEF for sample_hold". Run such targets one after the other, or the second with
+   ``make -o layout -o rtl``, as was done here.
 
 Column runs spent a third in factorisation
    With every analog cell extracted, the column deck carries about 2,100 wiring capacitors,

@@ -215,12 +215,19 @@ pixel's, so the held output rises with code x LSB alone and the DAC can be read 
 1. Hold cal low. Raise test and set test_code between clk rises. Both are taken while the
    reset is closed, so they apply from the next window.
 2. Run integ at 3 us high and 4 us low, so that code 255 stays inside the linear swing. Discard
-   the first window after each change of test or test_code.
+   the first window after each change of test or test_code. After a step of many codes (from 0
+   to 127, say), the DAC's current settles over more than one test window, because charge that
+   couples onto its gate line when bits switch moves every bit's current for the line's time
+   constant. After such a step, discard windows until held repeats to a small fraction of an
+   LSB, or reach each code from a near one (128 from 127, or 127 from 128).
 3. For each code, read held 0.5 us after integ falls. It is about 0.50 V + code x 1.96 mV
    at the typical corner (test_mode bench, extracted cells, in the CI run of commit eb6a49b
    named under Electrical characteristics).
 4. Take the gain from codes 0 and 255 and the DNL from the steps, including the 127 to 128
-   carry. The test_mode rows give the limits that the design meets.
+   carry. The test_mode rows give the limits that the design meets. Their bench reads each
+   code in the first window after it changes, in the order 0, 127, 128 and 255, so its
+   test_mode_carry figures include the settling after the step from 0 to 127 and read the
+   carry high.
 5. Lower test. The first window after test falls is not used for a decision, and done stays
    low in test mode.
 
@@ -255,11 +262,17 @@ analysis.
 
 .. figure:: inl_residual_tt.png
 
-   The CTIA's output ramp less its least-squares line over 0.5 to 1.4 V, in % of the 0.9 V
-   swing, at the typical corner (extracted cells, from ``signoff sim
-   signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-21). The largest residual,
-   0.0196 % at the start of the ramp, is the INL that the inl bench reports at tt. It comes
-   from the op-amp still settling about 0.5 us after the reset opens.
+   The CTIA's output ramp at one pixel current (100 kOhm, code 205) less its least-squares line
+   against time over 0.5 to 1.4 V, in % of the 0.9 V swing, at the typical corner (extracted
+   cells, from ``signoff sim signoff/pitskim.toml inl --corner tt --samples 0`` of 2026-12-21).
+   The largest residual, 0.0196 % at the start of the ramp, is the INL that the inl bench
+   reports at tt. It comes from the op-amp still settling about 0.5 us after the reset opens.
+   The held output against the pixel's conductance, as in use, bends more: vg moves away from
+   vcm in proportion to the integration slope, so the pixel's and the blind pixel's currents
+   follow the signal, which a ramp at one current sees only as an offset. In scratch runs on
+   the extracted cells, which no bench repeats, that curve stayed within the specification's
+   0.2 % at tt, slow, fast and slow devices at 85 C, and missed the 0.1 % stretch at tt and at
+   slow devices at 85 C.
 
 .. figure:: loop_gain_tt.png
 

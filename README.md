@@ -41,9 +41,9 @@ noise analysis.
 | function: calibrated error, 100 kOhm | +/-32 mV | -7.65 to -4.04 mV | extracted cells | column, 3 corners |
 | calibration: 80, 100 and 120 kOhm | +/-32 mV | -9.45 to -0.31 mV | extracted cells | column, 3 corners x 3 pixels |
 | calibration_mismatch | +/-32 mV | -13.47 to +1.28 mV | extracted cells | column, tt, 10 samples x 3 pixels |
-| inl: CTIA INL, 0.5 to 1.4 V | 0.2 % | 0.0214 % (fast) | extracted cells | inl, 3 corners |
-| inl_stretch (gates nothing) | 0.1 % | 0.0214 %, met | extracted cells | inl, 3 corners |
-| core_inl: drawn core alone | 0.2 % | 0.0230 % (fast) | extracted | core (signoff/core.toml), 3 corners |
+| inl: CTIA INL, 0.5 to 1.4 V, output ramp at one pixel current | 0.2 % | 0.0214 % (fast) | extracted cells | inl, 3 corners |
+| inl_stretch (gates nothing) | 0.1 % | 0.0214 % on the ramp at one pixel current; held against the pixel's conductance misses it at tt (see below) | extracted cells | inl, 3 corners |
+| core_inl: drawn core alone, output ramp at one pixel current | 0.2 % | 0.0230 % (fast) | extracted | core (signoff/core.toml), 3 corners |
 | DRC, LVS and LEF of the six analog cells and pitskim_column | clean, match | clean, match, no waiver | layout | signoff/core.toml |
 | dynamic_range | 63 dB | 67.26 dB (fast) to 70.32 dB | extracted cells | noise, 3 corners |
 | phase_margin | 55 deg | 67.36 deg (fast) to 74.17 deg | extracted cells | stability, 3 corners |
@@ -78,7 +78,7 @@ noise analysis.
 | comparator_current | 11 uA | 6.20 uA (fast) | extracted | comparator, 3 corners |
 | dac_unit_sigma | 0.01 LSB | 0.0069 LSB | extracted DAC | dac, tt, 30 samples |
 | test_mode_top: held at code 255, 3 us window | 1.4 V | 1.17 V (fast) | extracted cells | test_mode, 3 corners |
-| test_mode_carry: code 127 to 128 | 0.25 to 1.75 LSB | 1.32 to 1.48 LSB | extracted cells | test_mode, 3 corners |
+| test_mode_carry: code 127 to 128, first window after each change | 0.25 to 1.75 LSB | 1.32 to 1.48 LSB, with the DAC's settling (see below) | extracted cells | test_mode, 3 corners |
 | test_mode_readback | 0 | 0 | extracted cells | test_mode, 3 corners |
 
 The first nineteen lines are the specification's rows and checks, locked in
@@ -91,6 +91,23 @@ transistors) in a scratch run of `make crossed` on the drawn analog column befor
 diodes, and the test-mode bench met its rows there again with them, recorded in
 `doc/design_notes.rst`. `make model-sweeps` of 2026-12-20 on the column before the diodes also
 met the model_calibration limit for ten mismatch samples at tt (worst -16.4 mV).
+
+The inl and core_inl benches ramp the output at one pixel current (100 kOhm with code 205, and
+85 kOhm with no DAC) and fit out against time. In use, held follows the pixel's conductance, and
+that curve bends more. The op-amp's first stage carries the Miller capacitor's current, so vg
+moves away from vcm in proportion to the integration slope, and the pixel's current vg/R and
+the blind pixel's (1.0 V - vg)/100 kOhm follow the signal. A ramp at one current sees that shift
+only as an offset. Scratch runs on the extracted cells, with pixels stepped to take held from
+about 0.5 V to beyond 1.4 V at code 128 and a line fitted to held against the pixel's conductance,
+stayed within the specification's 0.2 % at tt, slow, fast and slow devices at 85 C, and missed
+the 0.1 % stretch at tt and at slow devices at 85 C. No bench in CI repeats them.
+
+The test_mode bench holds the codes 0, 127, 128 and 255 in that order, each for one 3 us window,
+and reads the first window after each change, the window that the production test procedure
+discards. Its test_mode_carry figures therefore include the DAC's settling after the step of
+many codes from 0 to 127, which reads the carry high: charge that couples onto the DAC's gate
+line when bits switch moves every bit's current for the line's time constant, longer than one
+window. The datasheet's production test procedure says how to read the DAC's own step.
 
 ## Layout
 
